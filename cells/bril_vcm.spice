@@ -1,0 +1,17 @@
+.subckt bril_vcm vcm en_h en_hb vdd vss
+
+* POWER SWITCHES
+XMP top en_hb vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8  $ wide: switch flicker at 41 uA would dominate vcm
+XMN bot en_h vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+
+* DIVIDER
+* Two 20 kOhm units a half, 10 um wide. rppd flicker grows with the number of
+* units in series, so the units are few and long rather than many and short.
+XRU1 top u1 vss rppd w=10u l=769u
+XRU2 u1 vcm vss rppd w=10u l=769u
+XRL1 vcm l1 vss rppd w=10u l=769u
+XRL2 l1 bot vss rppd w=10u l=769u
+
+* WIRE LOAD
+XCP1 vcm vss cparasitic c=0.3p
+.ends bril_vcm

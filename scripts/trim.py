@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+"""Calibrates the whole IP in a transient, then measures it with the code held on the same netlist."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+BOLTZMANN = 1.380649e-23
+FILTER_CAPACITANCE = 50e-12
+CLOCK_PERIOD = 1e-6
+CYCLES_AFTER_DONE = 20
+RESET_RELEASE = 20e-6
+LEVELS = ("cells/bril_filter.spice", "cells/bril_cal.spice", "cells/bril_reference.spice", "cells/bril.spice")
+
+# Inner nets probed by the transient
+CODE_NETS = [f"code{bit}" for bit in range(4, -1, -1)]
+GATED_CLOCK = "xdut.xcal.gclk"
+COMPARATOR = "xdut.xcal.cmp_h"
+MISMATCH_PROBES = ("xdut.xfilt.x", "xdut.vcm")
+MISMATCH_TOLERANCE = 1e-3
+
+# Noise groups, first match wins
+NOISE_GROUPS = (
+    ("vcm", r"\.xvcm\."),
+    ("resistors", r"\.xr(in|f)\d*\."),
+    ("mirrors", r"\.xccii\.x(mn|mp)4"),
+    ("a1", r"\.xa1\.|\.xout\."),
+    ("a2", r"\.xa2\.|\.xccii\."),
+    ("source", r"^rsrc$"),
+)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# WAVEFORM MEASUREMENTS
+
+def crossings(times, values, level):
+    """Times where a waveform crosses a level, each with its direction (+1 rising, -1 falling)."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasurementError("waveform is empty or its columns differ in length")
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if before < 0 <= after or before >= 0 > after:
+            share = before / (before - after)
+            time = times[index - 1] + share * (times[index] - times[index - 1])
+            found.append((time, 1 if after >= 0 else -1))
+    return found
+
+
+def first_rise(times, values, level, after=0.0):
+    for time, direction in crossings(times, values, level):
+        if direction > 0 and time > after:
+            return time
+    raise MeasurementError("the signal never rises")
+
+
+def edges_between(times, values, level, start, stop):
+    return sum(1 for time, _ in crossings(times, values, level) if start < time <= stop)
+
+
+def rising_edges_between(times, values, level, start, stop):
+    return sum(1 for time, direction in crossings(times, values, level) if direction > 0 and start < time <= stop)
+
+
+def value_at(times, values, when):
+    if not times[0] <= when <= times[-1]:
+        raise MeasurementError(f"time {when:g} s lies outside the waveform")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            span = times[index] - times[index - 1]
+            share = (when - times[index - 1]) / span if span else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def average(times, values, start, stop):
+    """Time average of a waveform over a window, by the trapezoid rule."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError("averaging window lies outside the waveform")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def code_from_bits(levels, threshold):
+    """The integer code from its bit levels, most significant first."""
+    code = 0
+    for level in levels:
+        code = 2 * code + (1 if level > threshold else 0)
+    return code
+
+
+# FREQUENCY RESPONSE
+
+def passband_gain_db(frequencies, gains_db):
+    return gains_db[0]
+
+
+def cutoff(frequencies, gains_db):
+    """The -3 dB frequency against the lowest point, interpolated on a log frequency axis."""
+    if len(frequencies) != len(gains_db) or len(frequencies) < 2:
+        raise MeasurementError("frequency response is empty or its columns differ in length")
+    target = gains_db[0] - 3.0103
+    for index in range(1, len(frequencies)):
+        if gains_db[index] <= target < gains_db[index - 1]:
+            share = (gains_db[index - 1] - target) / (gains_db[index - 1] - gains_db[index])
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            return 10 ** (low + share * (high - low))
+    raise MeasurementError("the response never falls 3 dB")
+
+
+# NOISE
+
+def device_totals(lines):
+    """Integrated output noise of each device from ngspice's 'print all' of the noise2 plot, in V rms."""
+    values = {}
+    for line in lines:
+        match = re.match(r"^onoise_total_(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[match[1]] = float(match[2])
+    names = sorted(values)
+    return {name: value for name, value in values.items()
+            if not any(other != name and name.startswith(other + "_") for other in names)}
+
+
+def group_noise(totals):
+    """Root sum square of the device totals in each noise group, in V rms."""
+    squares = {group: 0.0 for group, _ in NOISE_GROUPS}
+    squares["other"] = 0.0
+    for name, value in totals.items():
+        path = name.split(".", 1)[1] if "." in name else name
+        group = next((group for group, pattern in NOISE_GROUPS if re.search(pattern, "." + path) or re.search(pattern, name)), "other")
+        squares[group] += value ** 2
+    return {group: math.sqrt(square) for group, square in squares.items()}
+
+
+def floor_uv(kelvin):
+    return math.sqrt(2 * BOLTZMANN * kelvin / FILTER_CAPACITANCE) * 1e6
+
+
+# FILES
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    text = Path(path).read_text() if Path(path).exists() else ""
+    rows = [line.split() for line in text.strip().split("\n") if line.strip()]
+    if len(rows) < 3:
+        raise MeasurementError(f"{path} holds no table")
+    names = rows[0]
+    columns = {name: [] for name in names}
+    for row in rows[1:]:
+        if len(row) != len(names):
+            raise MeasurementError(f"{path}: a row has {len(row)} columns, not {len(names)}")
+        try:
+            for name, word in zip(names, row):
+                columns[name].append(float(word))
+        except ValueError:
+            raise MeasurementError(f"{path}: '{' '.join(row)}' is not a row of numbers") from None
+    return columns
+
+
+def level_text(root):
+    text = ""
+    for relative in LEVELS:
+        text += (root / relative).read_text() + "\n"
+    return text.replace("$ROOT", str(root))
+
+
+def run_ngspice(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = [line for line in text.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+    if done.returncode or bad:
+        raise MeasurementError(f"ngspice failed on {path}: {bad[0] if bad else 'exit code ' + str(done.returncode)}")
+    return text
+
+
+# DECKS
+
+def harness(transient):
+    """Sources, load and the reference filter around the IP, equal in both decks but for the supplies' ramps."""
+    ramp = "pwl(0 0 10u {level})" if transient else "dc {level}"
+    reset = f"pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 5e-9:g} {{vddd}})" if transient else "dc {vddd}"
+    return f"""
+* SUPPLIES AND BIAS
+Vdd vdd 0 {ramp.format(level='{vdd}')}
+Vddd vddd 0 {ramp.format(level='{vddd}')}
+Ibias vdd ibias dc 1u
+
+* SIGNAL SOURCE AND LOAD
+Vsrc source 0 {ramp.format(level='{vdd/2}')} ac 1
+Rsrc source in 10k
+Cload out 0 20p
+Rload out 0 1meg
+
+* LOGIC PINS
+Vclk clock_source 0 {"pulse(0 {vddd} 0 5n 5n 495n 1u)" if transient else "dc 0"}
+Rclk clock_source clk 100
+Vrst reset_source 0 {reset}
+Rrst reset_source rst_n 100
+Ven enable_source 0 {ramp.format(level='{vddd}')}
+Ren enable_source en 100
+Ccode4 code4 0 50f
+Ccode3 code3 0 50f
+Ccode2 code2 0 50f
+Ccode1 code1 0 50f
+Ccode0 code0 0 50f
+Cdone done 0 50f
+
+Xdut in out ibias clk rst_n en code4 code3 code2 code1 code0 done vdd vddd 0 bril
+
+* REFERENCE FILTER
+Vddr vddr 0 {ramp.format(level='{vdd}')}
+Vcmr vcmr 0 {ramp.format(level='{vdd/2}')}
+Ibiasr vddr ibiasr dc 1u
+Vsrcr source_reference 0 {ramp.format(level='{vdd/2}')} ac 1
+Rsrcr source_reference inr 10k
+Cloadr outr 0 20p
+Rloadr outr 0 1meg
+Xreference inr outr vcmr ibiasr vddr 0 bril_reference
+"""
+
+
+def held_controller(code):
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    lines = [".subckt bril_ctrl_dig clk rst_n en cmp code4 code3 code2 code1 code0 done chg_start chg_stop dis cal_en gclk vddd vss"]
+    lines += [f"Vcode{4 - index} code{4 - index} vss {{{bit}*vddd}}" for index, bit in enumerate(bits)]
+    lines += ["Vdone done vss {vddd}", "Vstart chg_start vss 0", "Vstop chg_stop vss 0", "Vdis dis vss {vddd}",
+              "Vcal cal_en vss 0", "Vgclk gclk vss 0", ".ends bril_ctrl_dig"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, levels, controller, body):
+    return "\n".join([
+        "* BRIL trim", f".include {header}", f".include {netlist}", levels, controller, harness(body.startswith("tran")),
+        ".control", "set wr_vecnames", "set wr_singlescale", body, ".endc", ".end", ""])
+
+
+def transient_body(end):
+    probes = ["v(clk)", "v(rst_n)", "v(done)", *(f"v({net})" for net in CODE_NETS), f"v({GATED_CLOCK})", f"v({COMPARATOR})",
+              "i(vdd)", "i(vddd)", "v(out)", *(f"v({probe})" for probe in MISMATCH_PROBES)]
+    return "\n".join([f"tran 20n {end:g} 0 50n", f"wrdata transient.txt {' '.join(probes)}"])
+
+
+def held_body():
+    probes = [f"let probe{index} = v({probe})\necho \"probe{index} = $&probe{index}\"" for index, probe in enumerate(MISMATCH_PROBES)]
+    return "\n".join([
+        "op", *probes,
+        "ac dec 50 0.5 10k", "let gain_db = db(v(out))", "wrdata ac.txt gain_db",
+        "noise v(out) Vsrc dec 20 0.5 10k 1", "setplot noise2", "print all",
+        "noise v(outr) Vsrcr dec 20 0.5 10k", "let reference_total = onoise_total", "echo \"reference_total = $&reference_total\""])
+
+
+def logged(text, name):
+    match = re.search(rf"(?m)^{name} = (\S+)", text)
+    if not match:
+        raise MeasurementError(f"ngspice printed no {name}")
+    return float(match[1])
+
+
+# MAIN
+
+def measure(environment):
+    root = Path.cwd()
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    vdd, vddd = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"])
+    kelvin = float(environment["SIGNOFF_TEMP"]) + 273.15
+    levels = level_text(root)
+    cosim = (root / "cells/bril_ctrl_cosim.spice").read_text().replace("$ROOT", str(root))
+
+    end = RESET_RELEASE + (200 + CYCLES_AFTER_DONE + 1) * CLOCK_PERIOD
+    run_ngspice(folder, "transient", deck(header, netlist, levels, cosim, transient_body(end)))
+    wave = read_table(folder / "transient.txt")
+    time = wave["time"]
+    release = first_rise(time, wave["v(rst_n)"], vddd / 2)
+    done_at = first_rise(time, wave["v(done)"], vddd / 2, after=release)
+    cycles = rising_edges_between(time, wave["v(clk)"], vddd / 2, release, done_at)
+    watch_end = done_at + CYCLES_AFTER_DONE * CLOCK_PERIOD
+    if watch_end > time[-1]:
+        raise MeasurementError("the transient ends before 20 cycles after done")
+    toggles = sum(edges_between(time, wave[f"v({net})"], vddd / 2, done_at, watch_end) for net in CODE_NETS)
+    toggles += edges_between(time, wave[f"v({GATED_CLOCK})"], vddd / 2, done_at, watch_end)
+    toggles += edges_between(time, wave[f"v({COMPARATOR})"], vdd / 2, done_at, watch_end)
+    code = code_from_bits([value_at(time, wave[f"v({net})"], watch_end) for net in CODE_NETS], vddd / 2)
+    idd = -average(time, [a + b for a, b in zip(wave["i(vdd)"], wave["i(vddd)"])], done_at + 2 * CLOCK_PERIOD, watch_end)
+    settled = [value_at(time, wave[f"v({probe})"], time[-1]) for probe in MISMATCH_PROBES]
+
+    text = run_ngspice(folder, "held", deck(header, netlist, levels, held_controller(code), held_body()))
+    for index, level in enumerate(settled):
+        held = logged(text, f"probe{index}")
+        if abs(held - level) > MISMATCH_TOLERANCE:
+            raise MeasurementError(f"{MISMATCH_PROBES[index]} is {held:.4f} V with the code held but {level:.4f} V after "
+                                   "calibration, so the two runs did not simulate the same circuit and mismatch draw")
+    response = read_table(folder / "ac.txt")
+    gain = passband_gain_db(response["frequency"], response["gain_db"])
+    fc = cutoff(response["frequency"], response["gain_db"])
+    totals = device_totals(text.split("\n"))
+    vn = logged(text, "onoise_total")
+    reference = logged(text, "reference_total")
+    groups = group_noise(totals)
+
+    works = int(cycles <= 200 and abs(gain) <= 0.5 and abs(fc - 100) <= 10)
+    figures = {"works": works, "fc_hz": fc, "gain_db": gain, "cal_cycles": cycles, "toggles_after_done": toggles,
+               "code": code, "idd_ua": idd * 1e6, "vn_uv": vn * 1e6, "vn_reference_uv": reference * 1e6,
+               "advantage_db": 20 * math.log10(reference / vn), "floor_uv": floor_uv(kelvin)}
+    figures |= {f"vn_{group}_uv": value * 1e6 for group, value in groups.items()}
+    return figures
+
+
+def main():
+    try:
+        figures = measure(os.environ)
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import trim  # noqa: E402
+
+
+def square_wave(period, cycles, high=1.2, step=10e-9):
+    times, values = [], []
+    for index in range(int(cycles * period / step) + 1):
+        time = index * step
+        times.append(time)
+        values.append(high if (time % period) < period / 2 else 0.0)
+    return times, values
+
+
+def first_order(fc, points=200):
+    frequencies = [0.5 * 10 ** (index * 4.3 / points) for index in range(points + 1)]
+    gains = [-10 * math.log10(1 + (frequency / fc) ** 2) for frequency in frequencies]
+    return frequencies, gains
+
+
+def test_rising_edges_of_a_clock():
+    times, values = square_wave(1e-6, 11)
+    assert trim.rising_edges_between(times, values, 0.6, 0.7e-6, 10.2e-6) == 10
+    assert trim.edges_between(times, values, 0.6, 0.7e-6, 10.2e-6) == 19
+
+
+def test_first_rise_ignores_a_falling_edge():
+    times = [0, 1, 2, 3, 4, 5]
+    values = [1.2, 1.2, 0, 0, 1.2, 1.2]
+    assert trim.first_rise(times, values, 0.6) == pytest.approx(3.5)
+    assert trim.first_rise(times, values, 0.6, after=0) == pytest.approx(3.5)
+
+
+def test_first_rise_fails_on_a_flat_signal():
+    with pytest.raises(trim.MeasurementError):
+        trim.first_rise([0, 1, 2], [0, 0, 0], 0.6)
+
+
+def test_cutoff_of_a_known_pole():
+    for fc in (50, 100, 200):
+        assert trim.cutoff(*first_order(fc)) == pytest.approx(fc, rel=0.005)
+
+
+def test_cutoff_needs_a_fall():
+    frequencies, _ = first_order(100)
+    with pytest.raises(trim.MeasurementError):
+        trim.cutoff(frequencies, [0.0] * len(frequencies))
+
+
+def test_average_of_a_ramp_and_a_step():
+    times = [0, 1, 2, 3, 4]
+    assert trim.average(times, [0, 1, 2, 3, 4], 0, 4) == pytest.approx(2)
+    assert trim.average(times, [0, 0, 10, 10, 10], 1, 3) == pytest.approx(7.5)
+    with pytest.raises(trim.MeasurementError):
+        trim.average(times, [0, 0, 0, 0, 0], 1, 6)
+
+
+def test_code_is_read_most_significant_bit_first():
+    assert trim.code_from_bits([1.2, 0, 0, 0, 0], 0.6) == 16
+    assert trim.code_from_bits([0, 1.2, 1.2, 1.2, 0], 0.6) == 14
+    assert trim.code_from_bits([0, 0, 0, 0, 1.2], 0.6) == 1
+
+
+def test_noise_groups_add_as_root_sum_square():
+    lines = [
+        "onoise_total = 5e-06",
+        "onoise_total_n.xdut.xvcm.xru1.nr1 = 3e-06",
+        "onoise_total_n.xdut.xvcm.xru1.nr1_body = 2e-06",
+        "onoise_total_n.xdut.xfilt.xrin1.xrf1.nr1 = 4e-06",
+        "onoise_total_n.xdut.xfilt.xccii.xmn4_1.nsg13_hv_nmos = 1e-06",
+        "onoise_total_n.xdut.xfilt.xccii.xmn4_1.nsg13_hv_nmos_flicker = 9e-07",
+        "onoise_total_rsrc = 1e-07",
+    ]
+    totals = trim.device_totals(lines)
+    assert "" not in totals and len(totals) == 4
+    groups = trim.group_noise(totals)
+    assert groups["vcm"] == pytest.approx(3e-6)
+    assert groups["resistors"] == pytest.approx(4e-6)
+    assert groups["mirrors"] == pytest.approx(1e-6)
+    assert groups["source"] == pytest.approx(1e-7)
+
+
+def test_floor_at_27_c():
+    assert trim.floor_uv(300.15) == pytest.approx(12.87, abs=0.02)
+
+
+def test_read_table_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(trim.MeasurementError):
+        trim.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(out)\n0 1\n1 nan-ish\n2 3\n")
+    with pytest.raises(trim.MeasurementError):
+        trim.read_table(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(out)\n0 1\n1\n2 3\n")
+    with pytest.raises(trim.MeasurementError):
+        trim.read_table(short)
+    good = tmp_path / "good.txt"
+    good.write_text(" time v(out)\n 0 1\n 1 2\n")
+    assert trim.read_table(good)["v(out)"] == [1.0, 2.0]
+
+
+def test_logged_figure_must_be_printed():
+    assert trim.logged("x\nprobe0 = 1.65\n", "probe0") == pytest.approx(1.65)
+    with pytest.raises(trim.MeasurementError):
+        trim.logged("probe0_extra = 1\n", "probe0")
