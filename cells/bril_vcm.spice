@@ -5,8 +5,7 @@ XMP top en_hb vdd vdd sg13_hv_pmos w=40u l=0.4u ng=8  $ wide: switch flicker at 
 XMN bot en_h vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 
 * DIVIDER
-* Two 20 kOhm units a half, 10 um wide. rppd flicker grows with the number of
-* units in series, so the units are few and long rather than many and short.
+* Two 20 kOhm units a half, 10 um wide against rppd flicker
 XRU1 top u1 vss rppd w=10u l=769u
 XRU2 u1 vcm vss rppd w=10u l=769u
 XRL1 vcm l1 vss rppd w=10u l=769u

@@ -71,18 +71,22 @@ def test_noise_groups_add_as_root_sum_square():
         "onoise_total = 5e-06",
         "onoise_total_n.xdut.xvcm.xru1.nr1 = 3e-06",
         "onoise_total_n.xdut.xvcm.xru1.nr1_body = 2e-06",
-        "onoise_total_n.xdut.xfilt.xrin1.xrf1.nr1 = 4e-06",
-        "onoise_total_n.xdut.xfilt.xccii.xmn4_1.nsg13_hv_nmos = 1e-06",
-        "onoise_total_n.xdut.xfilt.xccii.xmn4_1.nsg13_hv_nmos_flicker = 9e-07",
+        "onoise_total_n.xdut.xfilt.xcore.xri1.xrf1.nr1 = 4e-06",
+        "onoise_total_n.xdut.xcal.xseg.xrf1.nr1 = 2e-06",
+        "onoise_total_n.xdut.xfilt.xcore.xcore.xmn4a.nsg13_hv_nmos = 1e-06",
+        "onoise_total_n.xdut.xfilt.xcore.xcore.xmn4a.nsg13_hv_nmos_flicker = 9e-07",
+        "onoise_total_n.xdut.xfilt.xcore.xcore.xmn3_1a.nsg13_hv_nmos = 2e-06",
         "onoise_total_rsrc = 1e-07",
     ]
     totals = trim.device_totals(lines)
-    assert "" not in totals and len(totals) == 4
+    assert len(totals) == 6
     groups = trim.group_noise(totals)
     assert groups["vcm"] == pytest.approx(3e-6)
     assert groups["resistors"] == pytest.approx(4e-6)
     assert groups["mirrors"] == pytest.approx(1e-6)
     assert groups["source"] == pytest.approx(1e-7)
+    assert groups["a2"] == pytest.approx(2e-6)
+    assert groups["other"] == pytest.approx(2e-6)
 
 
 def test_floor_at_27_c():
@@ -109,3 +113,4 @@ def test_logged_figure_must_be_printed():
     assert trim.logged("x\nprobe0 = 1.65\n", "probe0") == pytest.approx(1.65)
     with pytest.raises(trim.MeasurementError):
         trim.logged("probe0_extra = 1\n", "probe0")
+

@@ -1,0 +1,38 @@
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bench_times  # noqa: E402
+
+
+def make_run(folder, start, end, log="run.log"):
+    folder.mkdir(parents=True)
+    deck, record = folder / "run.sp", folder / log
+    deck.write_text("deck")
+    record.write_text("log")
+    os.utime(deck, (start, start))
+    os.utime(record, (end, end))
+
+
+def test_times_add_per_bench_and_pick_the_longest(tmp_path):
+    make_run(tmp_path / "trim" / "tt", 1000, 1100, "command.log")
+    make_run(tmp_path / "trim" / "ss_cold", 1000, 1040, "command.log")
+    make_run(tmp_path / "offset" / "tt" / "1", 1000, 1002)
+    make_run(tmp_path / "offset" / "tt" / "2", 1000, 1005)
+    times = bench_times.bench_times(tmp_path)
+    assert times["trim"] == (2, pytest.approx(140), pytest.approx(100))
+    assert times["offset"] == (2, pytest.approx(7), pytest.approx(5))
+
+
+def test_a_folder_without_a_log_is_no_run(tmp_path):
+    make_run(tmp_path / "step" / "tt", 1000, 1010)
+    (tmp_path / "step" / "tt" / "run.log").unlink()
+    with pytest.raises(ValueError):
+        bench_times.bench_times(tmp_path)
+
+
+def test_missing_folder_fails(tmp_path):
+    assert bench_times.main([str(tmp_path / "absent")]) == 1
