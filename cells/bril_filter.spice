@@ -1,15 +1,16 @@
-.subckt bril_filter in out vcm ibias en_h en_hb icmp c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss
+* The stability bench opens the A1 loop at sa and the CCII- loop at xa.
+.subckt bril_filter_core in out vcm ibias en_h en_hb icmp c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss x s sa xa
 
 * BIAS
 Xbias ibias en_h en_hb ib1 ib2 vabp1 vabn1 vabp2 vabn2 icmp vdd vss bril_bias
 
 * CCII-
 * A2 holds X at vcm; the X pair inside the core is its output stage
-Xa2 vcm x x gp2 gn2 ib2 vabp2 vabn2 vdd vss bril_opamp
+Xa2 vcm xa x gp2 gn2 ib2 vabp2 vabn2 vdd vss bril_opamp
 Xcore x s gp2 gn2 vdd vss bril_ccii_core
 
 * INTEGRATOR
-Xa1 vcm s out gp1 gn1 ib1 vabp1 vabn1 vdd vss bril_opamp
+Xa1 vcm sa out gp1 gn1 ib1 vabp1 vabn1 vdd vss bril_opamp
 Xout gp1 gn1 out vdd vss bril_outpair
 
 * RIN, FOUR SEGMENTS
@@ -62,4 +63,8 @@ XCPI3 ri3 vss cparasitic c=0.05p
 XCPF1 rf1 vss cparasitic c=0.05p
 XCPF2 rf2 vss cparasitic c=0.05p
 XCPF3 rf3 vss cparasitic c=0.05p
+.ends bril_filter_core
+
+.subckt bril_filter in out vcm ibias en_h en_hb icmp c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss
+Xpath in out vcm ibias en_h en_hb icmp c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss x s s x bril_filter_core
 .ends bril_filter

@@ -122,16 +122,43 @@ def cutoff(frequencies, gains_db):
 
 # NOISE
 
-def device_totals(lines):
-    """Integrated output noise of each device from ngspice's 'print all' of the noise2 plot, in V rms."""
-    values = {}
-    for line in lines:
-        match = re.match(r"^onoise_total_(\S+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            values[match[1]] = float(match[2])
-    names = sorted(values)
-    return {name: value for name, value in values.items()
-            if not any(other != name and name.startswith(other + "_") for other in names)}
+def printed_vectors(text):
+    """Vectors from ngspice's 'print line', each as name = ( values ), possibly over several lines."""
+    vectors = {}
+    for match in re.finditer(r"(?m)^(\S[^\n=]*?) = \(([^)]*)\)", text):
+        try:
+            vectors[match[1]] = [float(word) for word in match[2].split()]
+        except ValueError:
+            raise MeasurementError(f"vector {match[1]} holds a word that is no number") from None
+    return vectors
+
+
+def integrated_rms(frequencies, densities):
+    """Root of the integral of a noise density (V/rtHz) over frequency, by the trapezoid rule on its square."""
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasurementError("noise spectrum is empty or its columns differ in length")
+    area = sum((f1 - f0) * (d0 ** 2 + d1 ** 2) / 2
+               for f0, f1, d0, d1 in zip(frequencies, frequencies[1:], densities, densities[1:]))
+    return math.sqrt(area)
+
+
+def device_totals(vectors):
+    """Output noise of each device over the band, in V rms, from the spectra of ngspice's noise summary.
+
+    ngspice's own integrated summary of an OSDI device can be wildly wrong, so the
+    spectra are integrated here and must add up to the total spectrum.
+    """
+    frequencies, total = vectors.get("frequency"), vectors.get("onoise_spectrum")
+    if not frequencies or not total:
+        raise MeasurementError("the noise run printed no frequency or total spectrum")
+    names = [name[len("onoise_"):] for name in vectors
+             if name.startswith("onoise_") and " " not in name and name != "onoise_spectrum"]
+    devices = [name for name in names if not any(other != name and name.startswith(other + "_") for other in names)]
+    for index, level in enumerate(total):
+        summed = math.sqrt(sum(vectors["onoise_" + device][index] ** 2 for device in devices))
+        if abs(summed - level) > 0.02 * level:
+            raise MeasurementError(f"device spectra add up to {summed:.3g} V/rtHz at {frequencies[index]:g} Hz, not {level:.3g}")
+    return {device: integrated_rms(frequencies, vectors["onoise_" + device]) for device in devices}
 
 
 def group_noise(totals):
@@ -261,9 +288,9 @@ def transient_body(end):
 def held_body():
     probes = [f"let probe{index} = v({probe})\necho \"probe{index} = $&probe{index}\"" for index, probe in enumerate(MISMATCH_PROBES)]
     return "\n".join([
-        "set keepopinfo", "ac dec 50 0.5 10k", "let gain_db = db(v(out))", "wrdata ac.txt gain_db",
-        "setplot op1", *probes,
-        "noise v(out) Vsrc dec 20 0.5 10k 1", "setplot noise2", "print all",
+        "set keepopinfo", "noise v(out) Vsrc dec 20 0.5 10k 1", "print line onoise_total",
+        "setplot op1", *probes, "setplot noise1", "print line all", "unset keepopinfo",
+        "ac dec 50 0.5 10k", "let gain_db = db(v(out))", "wrdata ac.txt gain_db",
         "noise v(outr) Vsrcr dec 20 0.5 10k", "let reference_total = onoise_total", "echo \"reference_total = $&reference_total\""])
 
 
@@ -311,7 +338,7 @@ def measure(environment):
     response = read_table(folder / "ac.txt")
     gain = passband_gain_db(response["frequency"], response["gain_db"])
     fc = cutoff(response["frequency"], response["gain_db"])
-    totals = device_totals(text.split("\n"))
+    totals = device_totals(printed_vectors(text))
     vn = logged(text, "onoise_total")
     reference = logged(text, "reference_total")
     groups = group_noise(totals)

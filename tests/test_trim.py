@@ -66,27 +66,47 @@ def test_code_is_read_most_significant_bit_first():
     assert trim.code_from_bits([0, 0, 0, 0, 1.2], 0.6) == 1
 
 
+def spectra(devices, frequencies=(1.0, 2.0, 3.0)):
+    total = [math.sqrt(sum(level ** 2 for level in devices.values()))] * len(frequencies)
+    lines = [f"frequency = ( {' '.join(str(f) for f in frequencies)} )", f"onoise_spectrum = ( {' '.join(str(v) for v in total)}", ")"]
+    for name, level in devices.items():
+        lines.append(f"onoise_{name} = ( {' '.join(str(level) for _ in frequencies)} )")
+        lines.append(f"onoise_{name}_flicker = ( {' '.join('0' for _ in frequencies)} )")
+    return "\n".join(lines) + "\n"
+
+
 def test_noise_groups_add_as_root_sum_square():
-    lines = [
-        "onoise_total = 5e-06",
-        "onoise_total_n.xdut.xvcm.xru1.nr1 = 3e-06",
-        "onoise_total_n.xdut.xvcm.xru1.nr1_body = 2e-06",
-        "onoise_total_n.xdut.xfilt.xcore.xri1.xrf1.nr1 = 4e-06",
-        "onoise_total_n.xdut.xcal.xseg.xrf1.nr1 = 2e-06",
-        "onoise_total_n.xdut.xfilt.xcore.xcore.xmn4a.nsg13_hv_nmos = 1e-06",
-        "onoise_total_n.xdut.xfilt.xcore.xcore.xmn4a.nsg13_hv_nmos_flicker = 9e-07",
-        "onoise_total_n.xdut.xfilt.xcore.xcore.xmn3_1a.nsg13_hv_nmos = 2e-06",
-        "onoise_total_rsrc = 1e-07",
-    ]
-    totals = trim.device_totals(lines)
+    devices = {
+        "n.xdut.xvcm.xru1.nr1": 3e-6,
+        "n.xdut.xfilt.xpath.xri1.xrf1.nr1": 4e-6,
+        "n.xdut.xcal.xseg.xrf1.nr1": 2e-6,
+        "n.xdut.xfilt.xpath.xcore.xmn4a.nsg13_hv_nmos": 1e-6,
+        "n.xdut.xfilt.xpath.xcore.xmn3_1a.nsg13_hv_nmos": 2e-6,
+        "rsrc": 1e-7,
+    }
+    totals = trim.device_totals(trim.printed_vectors(spectra(devices)))
     assert len(totals) == 6
+    assert totals["rsrc"] == pytest.approx(1e-7 * math.sqrt(2))
     groups = trim.group_noise(totals)
-    assert groups["vcm"] == pytest.approx(3e-6)
-    assert groups["resistors"] == pytest.approx(4e-6)
-    assert groups["mirrors"] == pytest.approx(1e-6)
-    assert groups["source"] == pytest.approx(1e-7)
-    assert groups["a2"] == pytest.approx(2e-6)
-    assert groups["other"] == pytest.approx(2e-6)
+    band = math.sqrt(2)
+    assert groups["vcm"] == pytest.approx(3e-6 * band)
+    assert groups["resistors"] == pytest.approx(4e-6 * band)
+    assert groups["mirrors"] == pytest.approx(1e-6 * band)
+    assert groups["a2"] == pytest.approx(2e-6 * band)
+    assert groups["other"] == pytest.approx(2e-6 * band)
+
+
+def test_device_spectra_must_add_up():
+    text = spectra({"r1": 1e-6, "r2": 1e-6}).replace("onoise_r2 = ( 1e-06", "onoise_r2 = ( 5e-06")
+    with pytest.raises(trim.MeasurementError):
+        trim.device_totals(trim.printed_vectors(text))
+
+
+def test_integrated_noise_of_a_white_and_a_pink_density():
+    frequencies = [10 ** (index / 100) for index in range(401)]
+    assert trim.integrated_rms(frequencies, [1e-8] * len(frequencies)) == pytest.approx(1e-8 * math.sqrt(9999), rel=1e-6)
+    pink = [1e-7 / math.sqrt(f) for f in frequencies]
+    assert trim.integrated_rms(frequencies, pink) == pytest.approx(1e-7 * math.sqrt(math.log(1e4)), rel=1e-3)
 
 
 def test_floor_at_27_c():

@@ -9,3 +9,20 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 ## Measurements
 - The first THD deck used ngspice's `fft` over four periods. ngspice pads the record to a power of two, so the bins no longer fell on the harmonics of 20 Hz, and a signal of known -44.68 dB read -6.8 dB. We replaced it with direct Fourier sums at 20 Hz and its harmonics.
 - The direct sums then read -44.85 dB, because the record holds both end points and the DC level leaked into every harmonic. The DC level is now taken out first, and the same signal reads -44.685 dB (thd_check bench, every corner).
+
+## Op-amp and CCII- loop
+- Indirect compensation into the source of the self-cascoded summing mirror made A1 peak by 12.5 dB at 2.5 MHz with its phase past -180 degrees (A1 open loop, tt). The cascode's gm (about 12 uS) was far below the input pair's (50 uS), and a buffer in the Miller path needs several times the input gm. The Miller capacitors are now driven from the output through a PMOS follower, which blocks the feedforward path as well.
+- The CCII- loop at -1.2 uA into X had 48 degrees at tt, 51 at ss_cold and 45 at ff_hot. At 31 nA per device the floating class-AB pair coupled gn to gp through a pole near 20 to 35 kHz. The folding sinks were raised to 3 ib with the class-AB devices at ib/2, which gave 60.5, 63.9 and 57.3 degrees.
+- A2 runs at an eighth of A1's bias (125 nA). At quiescent gm_X R is only about 0.25, so the phase margin needs an input gm of at most about 8 uS.
+
+## Calibration chain
+- The first comparator (mirror-loaded first stage into a common-source second stage) did not resolve +3 mV within 2 us, because its high-impedance node carried the large second-stage gate and slewed 1.2 V on tens of nA. It now uses diode loads and a push-pull mirror output, so only the small output node is high impedance.
+- The threshold divider gave 0.6170 vdd instead of 0.6207, about -1% of tau, because a 1.1 kOhm top switch sat against 4 kOhm units with no switch at the bottom. The units are now 8 kOhm, with a 20 um top PMOS and a bottom NMOS sized to 18/11 of its resistance so that the two cancel in the ratio.
+- The replica's segment faces C_r with its switch end, so that the trim switches swing over 0 to 2 V as near vcm in the filter, and opening the charge switch shares no segment charge onto C_r.
+- At code 14 the replica's tau is 4.046 us (replica bench, tt), 1.7% over 3.979 us, from C_r's real value, its parasitics and the charge switch. With the threshold aiming at 4.12 us the SAR ends at code 15 at tt. The trim bench's fc decides whether the threshold moves.
+- In the Icarus order test, `$isunknown` on a concatenation reported unknowns with every bit known (Icarus 13), so the test uses a reduction-XOR check. A reset given at its declaration made no negedge, so the asynchronous reset never fired; the test drives it after 1 ns.
+
+## Simulation
+- The operating point of the whole IP failed in gmin stepping, true gmin stepping and source stepping, although the filter alone and the calibration chain alone converged. ngspice's fallback transient operating point then started from zero with full supplies and left the integrator railed, so .ac and .noise ran about a wrong point. Node sets taken from the end of the calibration transient made it worse. With `rshunt=1e12` in every simulation the operating point converges by dynamic gmin stepping in under a minute. 1 TOhm to ground moves the 0.3 nA Z node by under 1%.
+- ngspice's integrated noise summary gave 450 uV for single devices of A1 in a filter whose total is 9.8 uV, while each device's spectrum was right and the spectra added up to the total. The trim command integrates the device spectra itself and checks that they add up to the total spectrum at every frequency.
+- The class-AB loop of A2 starts slowly at 10 nA, and X and the output are still settling 100 us after calibration. The trim command therefore compares its two runs on vcm and the bias pin, which settle within the transient and move with mismatch.
