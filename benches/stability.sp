@@ -63,6 +63,9 @@ Iprobe_c 0 x2 dc 0 ac 0
 .control
 save all
 
+* Phase margins are folded into -180 to 180 degrees, so that a loop whose phase
+* has wrapped past -180 at crossover reads negative.
+
 * A1 LOOP
 foreach offset 0 0.5 -0.5
   alter Voffset dc = $offset
@@ -82,6 +85,7 @@ foreach offset 0 0.5 -0.5
   meas ac fu_a when loop_db=0
   meas ac phase_a find loop_phase when loop_db=0
   let pm = 180 + phase_a
+  let pm = pm - 360 * floor((pm + 180) / 360)
   let fu = fu_a
   echo "pm_filter_deg = $&pm"
   echo "fu_filter_hz = $&fu"
@@ -108,6 +112,7 @@ foreach force 0 1.2e-6 -1.2e-6
   meas ac fu_c when loop_db=0
   meas ac phase_c find loop_phase when loop_db=0
   let pm = 180 + phase_c
+  let pm = pm - 360 * floor((pm + 180) / 360)
   let fu = fu_c
   echo "pm_ccii_deg = $&pm"
   echo "fu_ccii_hz = $&fu"

@@ -289,7 +289,7 @@ def held_body():
     probes = [f"let probe{index} = v({probe})\necho \"probe{index} = $&probe{index}\"" for index, probe in enumerate(MISMATCH_PROBES)]
     return "\n".join([
         "set keepopinfo", "noise v(out) Vsrc dec 20 0.5 10k 1", "print line onoise_total",
-        "setplot op1", *probes, "setplot noise1", "print line all", "unset keepopinfo",
+        "setplot op1", *probes, "setplot noise1", "print line all",
         "ac dec 50 0.5 10k", "let gain_db = db(v(out))", "wrdata ac.txt gain_db",
         "noise v(outr) Vsrcr dec 20 0.5 10k", "let reference_total = onoise_total", "echo \"reference_total = $&reference_total\""])
 
