@@ -2,15 +2,17 @@ phase margin measurement on a loop of known answer
 * Two inverting gm-RC stages (poles at 100 Hz and 100 kHz, 1000 in all) and an
 * inverting unity stage close a negative loop through the same Tian probe and
 * formulas as the stability bench. Unity gain falls at 78.56 kHz with 51.92 deg.
+* The loop sits at mid-supply like the filter.
 
-Rin b 0 1meg
-G1 n1 0 b 0 1m
-R1 n1 0 100k
-C1 n1 0 15.9155n
-G2 n2 0 n1 0 0.1m
-R2 n2 0 100k
-C2 n2 0 15.9155p
-E3 e 0 n2 0 -1
+Vmid mid 0 {vdd/2}
+Rin b mid 1meg
+G1 n1 mid b mid 1m
+R1 n1 mid 100k
+C1 n1 mid 15.9155n
+G2 n2 mid n1 mid 0.1m
+R2 n2 mid 100k
+C2 n2 mid 15.9155p
+E3 e mid n2 mid -1
 Ro e a 1k
 Vprobe b a dc 0 ac 0
 Iprobe 0 a dc 0 ac 0
