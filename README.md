@@ -36,7 +36,35 @@ H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The cutoff is trimme
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is extracted yet), from the full sign-off run of 2026-12-24 (`make test`, which runs `signoff run signoff/bril.toml`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). Mismatch runs use 20 samples (cutoff) and 30 samples (offset) at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Function after power-up, reset and calibration | works | works | works | works | met |
+| Cutoff after trim | 94 to 106 Hz | 101.9 Hz | 101.1 Hz | 103.5 Hz | met |
+| Cutoff after trim, 20 mismatch samples | 94 to 106 Hz | 99.9 to 104.5 Hz | | | met |
+| Cutoff after trim within 3% (stretch) | 97 to 103 Hz | 101.9 Hz | 101.1 Hz | 103.5 Hz | missed at ff_hot |
+| Trim code | | 15 | 4 | 29 | |
+| Calibration cycles | at most 200 | 80 | 80 | 80 | met |
+| Transitions after done (code, gated clock, comparator) | 0 | 0 | 0 | 0 | met |
+| Output noise, 0.5 Hz to 10 kHz | 10 uVrms at tt, 13 at every corner | 9.77 uVrms | 9.00 uVrms | 10.90 uVrms | met |
+| Output noise at tt (stretch) | 8 uVrms | 9.77 uVrms | | | missed |
+| Noise of the plain active-RC filter, same bench | | 14.23 uVrms | 12.99 uVrms | 16.01 uVrms | |
+| sqrt(2kT/C) floor at 50 pF | | 12.87 uVrms | 12.28 uVrms | 13.77 uVrms | |
+| Noise advantage over the plain filter | at least 2.2 dB at tt | 3.27 dB | 3.18 dB | 3.34 dB | met |
+| THD at 1.0 Vpp, 20 Hz | at most -50 dB | -68.7 dB | -54.7 dB | -68.0 dB | met |
+| Untrimmed output offset, mean +- 3 sigma of 30 samples | -20 to 20 mV | 0.3 to 3.4 mV | | | met |
+| Phase margin, filter loop (quiescent, out +-0.5 V) | at least 55 deg | 59.7 deg | 60.5 deg | 59.1 deg | met |
+| Phase margin, CCII- loop (quiescent, +-1.2 uA into X) | at least 55 deg | 59.9 deg | 62.8 deg | 57.1 deg | met |
+| X excursion on a 1 V step with 100 us edges | at most 50 mV | 32.3 mV | 30.6 mV | 37.2 mV | met |
+| Peak output slope on that step, times tau, over 1 V | at least 0.9 | 0.942 | 0.955 | 0.907 | met |
+| Supply current after calibration | at most 160 uA at tt | 69.7 uA | 60.6 uA | 80.8 uA | met |
+| Model cutoff against transistors | at most 3% | | | | not built |
+| Controller bench, reset test and flow | | | | | not built |
+
+The phase margins and the step figures are the worst of their operating points. The noise at tt splits into the 32:1 output mirrors 5.97, A2 5.11, A1 4.81, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.27 uVrms (trim bench, tt). The CCII- block bench gives I_X of 11.2, 10.8 and 11.5 nA, 32:1 ratios of 31.93 to 32.03, a P/N gain mismatch e of -0.09 to +0.23% and a mirror pole of 2.9, 3.3 and 2.4 kHz (tt, ss_cold, ff_hot).
+
+The items still open are listed in `signoff/pending`, which CI prints. Until they are built the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Using it
 
