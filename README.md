@@ -77,6 +77,8 @@ Two commands do all the set-up on a fresh machine:
 | `make trim` | The main job: builds the controller, then powers up, resets and calibrates the whole IP at the typical corner and prints the code, the cutoff, the noise and the rest of the trim figures (about 7 minutes) |
 | `make test` | The tests: the controller's order test in Icarus, the unit tests of the measurement scripts, then `signoff run signoff/bril.toml` over every bench, corner and mismatch sample, the open items and each bench's run time. `.ci/run` installs pytest and calls it |
 
+On 8 cores `make test` took 41 minutes in its run of 2026-12-24, most of it the 23 trim runs (about 8 minutes of one core each) and the three THD transients (up to 30 minutes each).
+
 ## Layout of the repository
 
 | Folder | Contents |
