@@ -27,6 +27,16 @@ def test_times_add_per_bench_and_pick_the_longest(tmp_path):
     assert times["offset"] == (2, pytest.approx(7), pytest.approx(5))
 
 
+def test_the_longest_run_is_found_in_either_order(tmp_path):
+    make_run(tmp_path / "thd" / "tt", 1000, 1030)
+    make_run(tmp_path / "thd" / "ff_hot", 1000, 1010)
+    make_run(tmp_path / "step" / "tt", 1000, 1010)
+    make_run(tmp_path / "step" / "ff_hot", 1000, 1030)
+    times = bench_times.bench_times(tmp_path)
+    assert times["thd"][2] == pytest.approx(30)
+    assert times["step"][2] == pytest.approx(30)
+
+
 def test_a_folder_without_a_log_is_no_run(tmp_path):
     make_run(tmp_path / "step" / "tt", 1000, 1010)
     (tmp_path / "step" / "tt" / "run.log").unlink()

@@ -26,3 +26,6 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The operating point of the whole IP failed in gmin stepping, true gmin stepping and source stepping, although the filter alone and the calibration chain alone converged. ngspice's fallback transient operating point then started from zero with full supplies and left the integrator railed, so .ac and .noise ran about a wrong point. Node sets taken from the end of the calibration transient made it worse. With `rshunt=1e12` in every simulation the operating point converges by dynamic gmin stepping in under a minute. That shunt, however, leaks a few nA into X from the thousand nodes of the resistor arrays, and moved the output offset by about 3 mV (offset bench, tt: +1.95 mV with 1e12, -1.09 mV with 1e14). With 1e14 the whole IP converged at ss_cold, but in the full sign-off run the trim bench's operating point at tt fell back to a transient operating point that failed, and at ff_hot it settled in a wrong state (vcm 25 mV off the transient's). The configuration keeps 1e12 and accepts the 3 mV, which the offset row sees.
 - ngspice's integrated noise summary gave 450 uV for single devices of A1 in a filter whose total is 9.8 uV, while each device's spectrum was right and the spectra added up to the total. The trim command integrates the device spectra itself and checks that they add up to the total spectrum at every frequency.
 - The class-AB loop of A2 starts slowly at 10 nA, and X and the output are still settling 100 us after calibration. The trim command therefore compares its two runs on vcm and the bias pin, which settle within the transient and move with mismatch.
+- The first phase margins of the stability bench took 180 degrees plus the loop phase at crossover as it came. A loop whose phase had wrapped past -180 degrees then read 332 degrees and passed; the planted compensation fault showed it (stability bench, tt). The margin is now folded into -180 to 180 degrees, and a loop of known margin (51.92 degrees) checks the measurement at every corner.
+- In the trim command's held run, `unset keepopinfo` after the noise analysis crashed ngspice 45 (segmentation fault, trim bench, tt). The option is now left set.
+- ngspice's `print all` on the noise plots wrote a column table rather than one vector a line, so the noise figures could not be read (trim bench, tt). The command uses `print line all`.
