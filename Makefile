@@ -2,12 +2,15 @@ SHELL := /bin/bash
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
+KLAYOUT ?= klayout
 BUILD := build/rtl
 CONFIG := signoff/bril.toml
+CORE_CONFIG := signoff/bril_ccii_core.toml
+CORE_GDS := build/layout/bril_ccii_core.gds
 
-.PHONY: all rtl ctrl-order unit trim signoff test
+.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records
 
-all: rtl
+all: rtl layout
 
 # CONTROLLER
 rtl: $(BUILD)/bril_ctrl.vvp
@@ -23,6 +26,20 @@ $(BUILD)/ctrl_order.vvp: tests/ctrl/ctrl_order_tb.sv rtl/bril_ctrl.sv
 ctrl-order: $(BUILD)/ctrl_order.vvp
 	$(VVP) -n $<
 
+# CCII- CORE LAYOUT
+# The kit's PCells (SG13_dev) load only inside KLayout, so the layout script runs in klayout -zz.
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/ccii_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+
+rules: $(CORE_GDS)
+	$(PYTHON) scripts/check_rules.py $(CORE_GDS)
+
+layout-png: $(CORE_GDS)
+	$(PYTHON) scripts/layout_png.py $(CORE_GDS) doc/ccii_core_layout.png
+
 # MEASUREMENT SCRIPTS
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -33,11 +50,22 @@ trim: rtl
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # SIGN-OFF
-# Every bench at every corner and sample, then the open items and each bench's run time.
-signoff: rtl
+# Every bench at every corner and sample of both configurations, then the open
+# items and each bench's run time.
+signoff: rtl layout rules
+	mkdir -p build
+	set -o pipefail; signoff run $(CORE_CONFIG) | tee build/signoff_core.log
 	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@$(PYTHON) scripts/bench_times.py build/signoff/bril/spec
+	@$(PYTHON) scripts/bench_times.py build/signoff/bril_ccii_core build/signoff/bril
 
 test: rtl ctrl-order unit signoff
+
+# RECORDS OUTSIDE CI
+# Each writes its table into doc/, failures too.
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py
+
+records: rtl layout
+	$(PYTHON) scripts/records.py

@@ -14,7 +14,8 @@ Xls1 code1 c1 cb1 vdd vddd vss bril_lsup
 Xls0 code0 c0 cb0 vdd vddd vss bril_lsup
 
 * SEQUENCE TO VDD
-* start and stop go through identical shifters so their delays cancel.
+* start and stop go through identical shifters, so their delays cancel but for
+* the 1 ns between a shifter's true and complement outputs.
 Xlsstart chg_start start_h start_hb vdd vddd vss bril_lsup
 Xlsstop chg_stop stop_h stop_hb vdd vddd vss bril_lsup
 Xlsdis dis dis_h dis_hb vdd vddd vss bril_lsup

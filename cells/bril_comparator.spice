@@ -5,6 +5,7 @@
 XMNS icmp en nbias vss sg13_hv_nmos w=2u l=0.45u  $ input switch
 XMNB nbias nbias vss vss sg13_hv_nmos w=2u l=4u  $ 1 uA diode
 XMNZ nbias enb vss vss sg13_hv_nmos w=1u l=0.45u
+XMNZT tail enb vss vss sg13_hv_nmos w=1u l=0.45u  $ the tail floats between off devices once disabled
 
 * INPUT STAGE
 * Diode loads keep d1 and d2 low in impedance, so the only slow node is o2.

@@ -1,8 +1,9 @@
 .subckt bril_replica seg cr vth start stopb dis en enb vdd vss
 
 * CHARGE WINDOW
-* Both window edges are rising edges of matched shifters, so the charge
-* switch closes on start and opens on stop.
+* Both window edges are rising edges into identical shifters. start arrives
+* on a true output and stop on a complement, which differ by about 1 ns
+* (under 0.05% of tau).
 XMPA chgb start vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMPB chgb stopb vdd vdd sg13_hv_pmos w=1u l=0.4u
 XMNA chgb start n1 vss sg13_hv_nmos w=1u l=0.45u
@@ -31,8 +32,10 @@ XC8 cr vss cap_cmim w=36.5u l=36.5u
 XCP1 cr vss cparasitic c=0.05p  $ array and comparator wiring
 
 * THRESHOLD DIVIDER
-* 18 of 29 units of 8 kOhm give 0.621 vdd. The nmos switch has about 18/11
-* of the pmos resistance, so the two cancel in the ratio to first order.
+* 19 of 31 units of 8 kOhm give 0.613 vdd, the level of a replica 2.3% longer
+* than the first cut's target (measured trimmed cutoffs sat 2.2% high on average).
+* The nmos switch has about 19/12 of the pmos resistance, so the two cancel in
+* the ratio to first order.
 XMPT top enb vdd vdd sg13_hv_pmos w=20u l=0.4u ng=4
 XRT1 top t1 vss rppd w=2u l=61.6u
 XRT2 t1 t2 vss rppd w=2u l=61.6u
@@ -44,7 +47,8 @@ XRT7 t6 t7 vss rppd w=2u l=61.6u
 XRT8 t7 t8 vss rppd w=2u l=61.6u
 XRT9 t8 t9 vss rppd w=2u l=61.6u
 XRT10 t9 t10 vss rppd w=2u l=61.6u
-XRT11 t10 vth vss rppd w=2u l=61.6u
+XRT11 t10 t11 vss rppd w=2u l=61.6u
+XRT12 t11 vth vss rppd w=2u l=61.6u
 XRB1 vth b1 vss rppd w=2u l=61.6u
 XRB2 b1 b2 vss rppd w=2u l=61.6u
 XRB3 b2 b3 vss rppd w=2u l=61.6u
@@ -62,6 +66,8 @@ XRB14 b13 b14 vss rppd w=2u l=61.6u
 XRB15 b14 b15 vss rppd w=2u l=61.6u
 XRB16 b15 b16 vss rppd w=2u l=61.6u
 XRB17 b16 b17 vss rppd w=2u l=61.6u
-XRB18 b17 bot vss rppd w=2u l=61.6u
+XRB18 b17 b18 vss rppd w=2u l=61.6u
+XRB19 b18 bot vss rppd w=2u l=61.6u
 XMNT bot en vss vss sg13_hv_nmos w=4u l=0.45u ng=2
+XMNZ vth enb vss vss sg13_hv_nmos w=1u l=0.45u  $ holds the whole divider at vss once it is off, so no node floats
 .ends bril_replica

@@ -48,9 +48,6 @@ for i in range(1, 5):
     nunit(f"DN{i}", "vss", "vss", "vss")
 for i in range(1, 5):
     punit(f"DP{i}", "vdd", "vdd", "vdd")
-lines += ["", "* WIRE LOAD",
-          "XCP1 gn vss cparasitic c=0.2p", "XCP2 gp vss cparasitic c=0.2p",
-          "XCP3 an vss cparasitic c=0.2p", "XCP4 ap vss cparasitic c=0.2p",
-          ".ends bril_ccii_core"]
+lines += [".ends bril_ccii_core"]
 
 Path(__file__).with_name("bril_ccii_core.spice").write_text("\n".join(lines) + "\n")

@@ -29,8 +29,8 @@ def segment():
             following = f"u{bit}_{index}" if index < size else end
             lines.append(f"XR{bit}_{index} {node} {following} vss {UNIT}")
             node = following
-        lines.append(f"XN{bit} {start} cb{bit} {end} vss sg13_hv_nmos w=5u l=0.45u  $ bypass, 1/10 of a unit near vcm")
-        lines.append(f"XP{bit} {start} c{bit} {end} vdd sg13_hv_pmos w=10u l=0.4u")
+        lines.append(f"XN{bit} {start} cb{bit} {end} vss sg13_hv_nmos w=20u l=0.45u ng=4  $ bypass, 1/40 of a unit near vcm")
+        lines.append(f"XP{bit} {start} c{bit} {end} vdd sg13_hv_pmos w=40u l=0.4u ng=4  $ wide: Ron that moves with the signal gives HD2")
     lines.append(".ends bril_rseg")
     return "\n".join(lines) + "\n"
 

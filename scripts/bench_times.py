@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints each bench's run time from the run folders of a sign-off run."""
+"""Prints each bench's run time from the run folders of a sign-off run, and their sum."""
 import sys
 from pathlib import Path
 
@@ -17,31 +17,47 @@ def run_seconds(folder):
     return max(0.0, log.stat().st_mtime - min(inputs))
 
 
-def bench_times(spec):
+def bench_name(root, folder):
+    """The bench a run folder belongs to: the folder under the last 'spec', with any fault path above it."""
+    parts = folder.relative_to(root).parts
+    if "spec" in parts[:-1]:
+        index = len(parts) - 1 - parts[::-1].index("spec")
+        return "/".join(parts[:index] + parts[index + 1:index + 2])
+    return parts[0]
+
+
+def bench_times(root):
     """For each bench: its number of runs, their total and their longest, in seconds."""
     times = {}
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = [run_seconds(log.parent) for name in LOGS for log in bench.rglob(name)]
-        if runs:
-            times[bench.name] = (len(runs), sum(runs), max(runs))
+    folders = sorted({log.parent for name in LOGS for log in root.rglob(name)})
+    for folder in folders:
+        bench = bench_name(root, folder)
+        seconds = run_seconds(folder)
+        runs, total, longest = times.get(bench, (0, 0.0, 0.0))
+        times[bench] = (runs + 1, total + seconds, max(longest, seconds))
     if not times:
-        raise ValueError(f"{spec} holds no bench runs")
+        raise ValueError(f"{root} holds no bench runs")
     return times
 
 
 def main(arguments):
-    spec = Path(arguments[0]) if arguments else Path("build/signoff/bril/spec")
-    if not spec.is_dir():
-        print(f"bench_times: {spec} is missing", file=sys.stderr)
+    roots = [Path(argument) for argument in arguments] or [Path("build/signoff/bril")]
+    missing = [root for root in roots if not root.is_dir()]
+    if missing:
+        print(f"bench_times: {missing[0]} is missing", file=sys.stderr)
         return 1
     try:
-        times = bench_times(spec)
+        found = [(root, bench_times(root)) for root in roots]
     except ValueError as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1
     print("Bench run times (each run one thread):")
-    for bench, (runs, total, longest) in times.items():
-        print(f"  {bench:12s} {runs:3d} runs  {total:8.1f} s in all  {longest:7.1f} s longest")
+    grand = 0.0
+    for root, times in found:
+        for bench, (runs, total, longest) in times.items():
+            print(f"  {root.name}/{bench:28s} {runs:3d} runs  {total:8.1f} s in all  {longest:7.1f} s longest")
+            grand += total
+    print(f"  total {grand / 60:.1f} core-minutes")
     return 0
 
 

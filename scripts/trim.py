@@ -11,19 +11,33 @@ BOLTZMANN = 1.380649e-23
 FILTER_CAPACITANCE = 50e-12
 CLOCK_PERIOD = 1e-6
 CYCLES_AFTER_DONE = 20
-# The controller is done after 81 cycles; the window leaves room for 99.
-CALIBRATION_WINDOW = 120
-RESET_RELEASE = 20e-6
-LEVELS = ("cells/bril_filter.spice", "cells/bril_cal.spice", "cells/bril_reference.spice", "cells/bril.spice")
+# The controller is done 81 cycles after reset; the window holds the 20 cycles
+# watched after done and 4 to spare. Reset is released once the supplies have ramped.
+CALIBRATION_WINDOW = 105
+RESET_RELEASE = 12e-6
+LEVELS = ("cells/bril_filter.spice", "cells/bril_cal.spice", "cells/bril.spice")
+REFERENCE = "cells/bril_reference.spice"
 
 # Inner nets probed by the transient
 CODE_NETS = [f"code{bit}" for bit in range(4, -1, -1)]
 GATED_CLOCK = "xdut.xcal.gclk"
 COMPARATOR = "xdut.xcal.cmp_h"
-# The class-AB loop at 10 nA is still settling X and the output when the
-# transient ends, so the runs are compared on levels that settle within it.
-MISMATCH_PROBES = ("xdut.vcm", "ibias")
-MISMATCH_TOLERANCE = 1e-3
+
+# The two runs are compared on bias levels that settle within the transient and
+# that another mismatch draw moves by millivolts, far beyond the tolerance.
+# vabn2 is left out: A2's class-AB stack moves it by 10 mV while X settles.
+MISMATCH_PROBES = ("ibias", "xdut.xfilt.xpath.vabp2", "xdut.xfilt.xpath.xbias.pref")
+PROBE_WINDOW = 10e-6
+MISMATCH_TOLERANCE = 0.2e-3
+
+# A mismatch sample needs only the code. Its transient keeps the devices that come
+# first in the whole IP, the calibration chain and the bias, so that it draws the
+# same mismatch as they do there: each level ends after the instance named here.
+CALIBRATION_PREFIX = {"bril": "xfilt", "bril_filter_core": "xbias"}
+
+# The idle current is averaged over the end of a short transient of the held
+# state, which starts from its operating point and so has settled.
+IDLE_WINDOW = (10e-6, 20e-6)
 
 # Noise groups, first match wins
 NOISE_GROUPS = (
@@ -197,11 +211,39 @@ def read_table(path):
     return columns
 
 
-def level_text(root):
+def level_text(root, files=LEVELS):
     text = ""
-    for relative in LEVELS:
+    for relative in files:
         text += (root / relative).read_text() + "\n"
     return text.replace("$ROOT", str(root))
+
+
+def truncated(text, stops):
+    """The netlist with each named subcircuit cut after the instance that ends its prefix."""
+    lines, current, cutting, dropping, found = [], None, False, False, set()
+    for line in text.split("\n"):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head.startswith("+"):
+            if not dropping:
+                lines.append(line)
+            continue
+        dropping = False
+        if head == ".subckt":
+            current, cutting = words[1].lower(), False
+        elif head == ".ends":
+            current, cutting = None, False
+        elif cutting and head and not head.startswith("*"):
+            dropping = True
+            continue
+        elif current in stops and head == stops[current]:
+            cutting = True
+            found.add(current)
+        lines.append(line)
+    missing = set(stops) - found
+    if missing:
+        raise MeasurementError(f"no subcircuit {', '.join(sorted(missing))} ends with the instance named for it")
+    return "\n".join(lines)
 
 
 def run_ngspice(folder, name, deck):
@@ -221,46 +263,59 @@ def run_ngspice(folder, name, deck):
 # DECKS
 
 def harness(transient):
-    """Sources, load and the reference filter around the IP, equal in both decks but for the supplies' ramps."""
+    """Sources and load around the IP, equal in both decks but for the supplies' ramps and ground.
+
+    The held deck puts ground at mid-supply, so that rshunt, which the operating
+    point of the whole IP needs, returns to the level of the signal path and draws
+    nothing from it. The transient keeps ground at vss, because the controller's
+    bridges are referred to ground.
+    """
     ramp = "pwl(0 0 10u {level})" if transient else "dc {level}"
     reset = f"pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 5e-9:g} {{vddd}})" if transient else "dc {vddd}"
+    ground = "Vss vss 0 0" if transient else "Vss vss 0 {-vdd/2}"
     return f"""
 * SUPPLIES AND BIAS
-Vdd vdd 0 {ramp.format(level='{vdd}')}
-Vddd vddd 0 {ramp.format(level='{vddd}')}
+{ground}
+Vdd vdd vss {ramp.format(level='{vdd}')}
+Vddd vddd vss {ramp.format(level='{vddd}')}
 Ibias vdd ibias dc 1u
 
 * SIGNAL SOURCE AND LOAD
-Vsrc source 0 {ramp.format(level='{vdd/2}')} ac 1
+Vsrc source vss {ramp.format(level='{vdd/2}')} ac 1
 Rsrc source in 10k
-Cload out 0 20p
-Rload out 0 1meg
+Cload out vss 20p
+Rload out vss 1meg
 
 * LOGIC PINS
-Vclk clock_source 0 {"pulse(0 {vddd} 0 5n 5n 495n 1u)" if transient else "dc 0"}
+Vclk clock_source vss {"pulse(0 {vddd} 0 5n 5n 495n 1u)" if transient else "dc 0"}
 Rclk clock_source clk 100
-Vrst reset_source 0 {reset}
+Vrst reset_source vss {reset}
 Rrst reset_source rst_n 100
-Ven enable_source 0 {ramp.format(level='{vddd}')}
+Ven enable_source vss {ramp.format(level='{vddd}')}
 Ren enable_source en 100
-Ccode4 code4 0 50f
-Ccode3 code3 0 50f
-Ccode2 code2 0 50f
-Ccode1 code1 0 50f
-Ccode0 code0 0 50f
-Cdone done 0 50f
+Ccode4 code4 vss 50f
+Ccode3 code3 vss 50f
+Ccode2 code2 vss 50f
+Ccode1 code1 vss 50f
+Ccode0 code0 vss 50f
+Cdone done vss 50f
 
-Xdut in out ibias clk rst_n en code4 code3 code2 code1 code0 done vdd vddd 0 bril
+Xdut in out ibias clk rst_n en code4 code3 code2 code1 code0 done vdd vddd vss bril
+"""
 
-* REFERENCE FILTER
-Vddr vddr 0 {ramp.format(level='{vdd}')}
-Vcmr vcmr 0 {ramp.format(level='{vdd/2}')}
-Ibiasr vddr ibiasr dc 1u
-Vsrcr source_reference 0 {ramp.format(level='{vdd/2}')} ac 1
-Rsrcr source_reference inr 10k
-Cloadr outr 0 20p
-Rloadr outr 0 1meg
-Xreference inr outr vcmr ibiasr vddr 0 bril_reference
+
+def reference_harness():
+    """The plain active-RC filter of equal capacitance, alone, with ground at mid-supply."""
+    return """
+Vss vss 0 {-vdd/2}
+Vdd vdd vss {vdd}
+Vcm vcm vss {vdd/2}
+Ibias vdd ibias dc 1u
+Vsrc source vss {vdd/2} ac 1
+Rsrc source in 10k
+Cload out vss 20p
+Rload out vss 1meg
+Xreference in out vcm ibias vdd vss bril_reference
 """
 
 
@@ -273,25 +328,40 @@ def held_controller(code):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, levels, controller, body):
+def deck(header, netlist, levels, controller, body, around):
     return "\n".join([
-        "* BRIL trim", f".include {header}", f".include {netlist}", levels, controller, harness(body.startswith("tran")),
+        "* BRIL trim", f".include {header}", f".include {netlist}", levels, controller, around,
         ".control", "set wr_vecnames", "set wr_singlescale", body, ".endc", ".end", ""])
 
 
 def transient_body(end):
     probes = ["v(clk)", "v(rst_n)", "v(done)", *(f"v({net})" for net in CODE_NETS), f"v({GATED_CLOCK})", f"v({COMPARATOR})",
-              "i(vdd)", "i(vddd)", "v(out)", *(f"v({probe})" for probe in MISMATCH_PROBES)]
+              "i(vdd)", "i(vddd)", *(f"v({probe})" for probe in MISMATCH_PROBES)]
     return "\n".join([f"tran 20n {end:g} 0 250n", f"wrdata transient.txt {' '.join(probes)}"])
 
 
-def held_body():
-    probes = [f"let probe{index} = v({probe})\necho \"probe{index} = $&probe{index}\"" for index, probe in enumerate(MISMATCH_PROBES)]
-    return "\n".join([
-        "set keepopinfo", "noise v(out) Vsrc dec 20 0.5 10k 1", "print line onoise_total",
-        "setplot op1", *probes, "setplot noise1", "print line all",
-        "ac dec 50 0.5 10k", "let gain_db = db(v(out))", "wrdata ac.txt gain_db",
-        "noise v(outr) Vsrcr dec 20 0.5 10k", "let reference_total = onoise_total", "echo \"reference_total = $&reference_total\""])
+def held_body(corner):
+    """Noise and the idle current at a corner, .ac always, and the mismatch probes from the first operating point."""
+    probes = [f"let probe{index} = v({probe}, vss)\necho \"probe{index} = $&probe{index}\"" for index, probe in enumerate(MISMATCH_PROBES)]
+    lines = ["set keepopinfo"]
+    if corner:
+        lines += ["noise v(out) Vsrc dec 20 0.5 10k 1", "print line onoise_total", "setplot op1", *probes,
+                  "setplot noise1", "print line all"]
+    lines += ["ac dec 50 0.5 10k"]
+    if not corner:
+        lines += ["setplot op1", *probes, "setplot ac1"]
+    lines += ["let gain_db = db(v(out))", "wrdata ac.txt gain_db"]
+    if corner:
+        lines += ["save i(vdd) i(vddd)", f"tran 0.5u {IDLE_WINDOW[1]:g} 0 0.5u",
+                  f"meas tran idle_vdd avg i(vdd) from={IDLE_WINDOW[0]:g} to={IDLE_WINDOW[1]:g}",
+                  f"meas tran idle_vddd avg i(vddd) from={IDLE_WINDOW[0]:g} to={IDLE_WINDOW[1]:g}",
+                  "let idle = -(idle_vdd + idle_vddd)", "echo \"idle = $&idle\""]
+    return "\n".join(lines)
+
+
+def reference_body():
+    return "\n".join(["noise v(out) Vsrc dec 20 0.5 10k", "let reference_total = onoise_total",
+                      "echo \"reference_total = $&reference_total\""])
 
 
 def logged(text, name):
@@ -303,18 +373,8 @@ def logged(text, name):
 
 # MAIN
 
-def measure(environment):
-    root = Path.cwd()
-    folder = Path(environment["SIGNOFF_DIR"])
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    vdd, vddd = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"])
-    kelvin = float(environment["SIGNOFF_TEMP"]) + 273.15
-    levels = level_text(root)
-    cosim = (root / "cells/bril_ctrl_cosim.spice").read_text().replace("$ROOT", str(root))
-
-    end = RESET_RELEASE + CALIBRATION_WINDOW * CLOCK_PERIOD
-    run_ngspice(folder, "transient", deck(header, netlist, levels, cosim, transient_body(end)))
-    wave = read_table(folder / "transient.txt")
+def calibration(wave, vdd, vddd):
+    """Cycles to done, transitions after done and the code, from the calibration transient."""
     time = wave["time"]
     release = first_rise(time, wave["v(rst_n)"], vddd / 2)
     done_at = first_rise(time, wave["v(done)"], vddd / 2, after=release)
@@ -326,29 +386,65 @@ def measure(environment):
     toggles += edges_between(time, wave[f"v({GATED_CLOCK})"], vddd / 2, done_at, watch_end)
     toggles += edges_between(time, wave[f"v({COMPARATOR})"], vdd / 2, done_at, watch_end)
     code = code_from_bits([value_at(time, wave[f"v({net})"], watch_end) for net in CODE_NETS], vddd / 2)
-    idd = -average(time, [a + b for a, b in zip(wave["i(vdd)"], wave["i(vddd)"])], done_at + 2 * CLOCK_PERIOD, watch_end)
-    settled = [value_at(time, wave[f"v({probe})"], time[-1]) for probe in MISMATCH_PROBES]
+    return cycles, toggles, code
 
-    text = run_ngspice(folder, "held", deck(header, netlist, levels, held_controller(code), held_body()))
+
+def same_draw(settled, text):
+    """Fails unless the held run shows the levels of the transient's end, probe by probe."""
     for index, level in enumerate(settled):
         held = logged(text, f"probe{index}")
         if abs(held - level) > MISMATCH_TOLERANCE:
-            raise MeasurementError(f"{MISMATCH_PROBES[index]} is {held:.4f} V with the code held but {level:.4f} V after "
+            raise MeasurementError(f"{MISMATCH_PROBES[index]} is {held:.5f} V with the code held but {level:.5f} V after "
                                    "calibration, so the two runs did not simulate the same circuit and mismatch draw")
+
+
+def measure(environment):
+    root = Path.cwd()
+    folder = Path(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    vdd, vddd = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"])
+    kelvin = float(environment["SIGNOFF_TEMP"]) + 273.15
+    corner = not environment.get("SIGNOFF_SEED")
+    # Record runs outside CI ask for the noise of each mismatch sample too.
+    noise = corner or environment.get("BRIL_SAMPLE_NOISE") == "1"
+    levels = level_text(root)
+    cosim = (root / "cells/bril_ctrl_cosim.spice").read_text().replace("$ROOT", str(root))
+
+    # CALIBRATION
+    # A corner calibrates the whole IP; a mismatch sample only what sets its code.
+    end = RESET_RELEASE + CALIBRATION_WINDOW * CLOCK_PERIOD
+    calibrated = levels if corner else truncated(levels, CALIBRATION_PREFIX)
+    run_ngspice(folder, "transient", deck(header, netlist, calibrated, cosim, transient_body(end), harness(True)))
+    wave = read_table(folder / "transient.txt")
+    cycles, toggles, code = calibration(wave, vdd, vddd)
+    last = wave["time"][-1]
+    settled = [average(wave["time"], wave[f"v({probe})"], last - PROBE_WINDOW, last) for probe in MISMATCH_PROBES]
+
+    # CODE HELD
+    text = run_ngspice(folder, "held", deck(header, netlist, levels, held_controller(code), held_body(noise), harness(False)))
+    same_draw(settled, text)
     response = read_table(folder / "ac.txt")
     gain = passband_gain_db(response["frequency"], response["gain_db"])
     fc = cutoff(response["frequency"], response["gain_db"])
+    if not noise:
+        return {"fc_hz": fc, "code": code, "gain_db": gain}
+
+    # NOISE AND IDLE CURRENT
     totals = device_totals(printed_vectors(text))
     vn = logged(text, "onoise_total")
-    reference = logged(text, "reference_total")
-    groups = group_noise(totals)
+    idd = logged(text, "idle")
+    groups = {f"vn_{group}_uv": value * 1e6 for group, value in group_noise(totals).items()}
+    if not corner:
+        return {"fc_hz": fc, "code": code, "gain_db": gain, "vn_uv": vn * 1e6, "idd_ua": idd * 1e6} | groups
+    reference_text = run_ngspice(folder, "reference", deck(header, netlist, level_text(root, (REFERENCE,)), "",
+                                                          reference_body(), reference_harness()))
+    reference = logged(reference_text, "reference_total")
 
     works = int(cycles <= 200 and abs(gain) <= 0.5 and abs(fc - 100) <= 10)
     figures = {"works": works, "fc_hz": fc, "gain_db": gain, "cal_cycles": cycles, "toggles_after_done": toggles,
                "code": code, "idd_ua": idd * 1e6, "vn_uv": vn * 1e6, "vn_reference_uv": reference * 1e6,
                "advantage_db": 20 * math.log10(reference / vn), "floor_uv": floor_uv(kelvin)}
-    figures |= {f"vn_{group}_uv": value * 1e6 for group, value in groups.items()}
-    return figures
+    return figures | groups
 
 
 def main():

@@ -46,3 +46,18 @@ def test_a_folder_without_a_log_is_no_run(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert bench_times.main([str(tmp_path / "absent")]) == 1
+
+
+def test_fault_runs_count_as_benches_of_their_own(tmp_path):
+    make_run(tmp_path / "spec" / "stability" / "tt", 1000, 1060)
+    make_run(tmp_path / "faults" / "ccii_compensation" / "spec" / "stability" / "tt", 1000, 1030)
+    times = bench_times.bench_times(tmp_path)
+    assert times["stability"] == (1, pytest.approx(60), pytest.approx(60))
+    assert times["faults/ccii_compensation/stability"] == (1, pytest.approx(30), pytest.approx(30))
+
+
+def test_the_sum_is_printed_in_core_minutes(tmp_path, capsys):
+    make_run(tmp_path / "spec" / "trim" / "tt", 1000, 1120, "command.log")
+    make_run(tmp_path / "spec" / "thd" / "tt", 1000, 1060)
+    assert bench_times.main([str(tmp_path)]) == 0
+    assert "total 3.0 core-minutes" in capsys.readouterr().out

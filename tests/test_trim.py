@@ -134,3 +134,55 @@ def test_logged_figure_must_be_printed():
     with pytest.raises(trim.MeasurementError):
         trim.logged("probe0_extra = 1\n", "probe0")
 
+
+
+LEVELS = """.subckt top a b vss
+Xfirst a m vss first
++ w=1u
+Xsecond m b vss second
+Xthird b vss third
++ l=2u
+* WIRE LOAD
+C1 b vss 1p
+.ends top
+.subckt other a vss
+Xkept a vss kept
+.ends other
+"""
+
+
+def test_truncated_keeps_the_prefix_of_a_level():
+    text = trim.truncated(LEVELS, {"top": "xsecond"})
+    assert "Xfirst a m vss first\n+ w=1u\nXsecond m b vss second" in text
+    assert "Xthird" not in text and "l=2u" not in text and "C1 b" not in text
+    assert "* WIRE LOAD" in text and ".ends top" in text and "Xkept a vss kept" in text
+
+
+def test_truncated_keeps_the_continuation_of_the_last_instance():
+    text = trim.truncated(LEVELS, {"top": "xfirst"})
+    assert "+ w=1u" in text and "Xsecond" not in text
+
+
+def test_truncated_fails_on_a_missing_instance():
+    with pytest.raises(trim.MeasurementError):
+        trim.truncated(LEVELS, {"top": "xfourth"})
+    with pytest.raises(trim.MeasurementError):
+        trim.truncated(LEVELS, {"missing": "xfirst"})
+
+
+def test_same_draw_catches_another_draw():
+    levels = [1.2, 2.0, 2.5]
+    printed = "".join(f"probe{index} = {level}\n" for index, level in enumerate(levels))
+    trim.same_draw([level + 0.0001 for level in levels], printed)
+    trim.same_draw([level - 0.0001 for level in levels], printed)
+    with pytest.raises(trim.MeasurementError):
+        trim.same_draw(levels[:1] + [2.0003] + levels[2:], printed)
+    with pytest.raises(trim.MeasurementError):
+        trim.same_draw(levels, printed.replace("probe2 = 2.5\n", ""))
+
+
+def test_real_levels_have_the_calibration_prefix():
+    root = Path(__file__).resolve().parents[1]
+    text = trim.truncated(trim.level_text(root), trim.CALIBRATION_PREFIX)
+    assert "Xbias" in text and "Xcal" in text
+    assert "Xa2" not in text and "Xvcm" not in text

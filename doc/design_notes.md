@@ -6,6 +6,10 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The first divider (eight 6 kOhm rppd units a half, 5 um wide, with 10 um / 4 um power switches) gave 720 nV/rtHz at 0.5 Hz on vcm (`signoff sim`, probe deck, tt), three times the flicker that a lone resistor pair of the same size gives. The cause was the flicker noise of the power switches, which carry the full 41 uA in triode. We widened them to 40 um (PMOS) and 16 um (NMOS), which brought vcm to 207 nV/rtHz at 0.5 Hz and 18 nV/rtHz white.
 - The divider then uses two 20 kOhm units a half, 10 um wide. A lone pair of 40 kOhm rppd halves gave 351 nV/rtHz at 0.5 Hz at 5 um width and 184 nV/rtHz at 10 um (probe deck, tt), so the width was set by flicker.
 
+## Resistor arrays and linearity
+- The thd bench at code 0 gave -58.6 dB at tt with HD2 at -59.1 dB (thd bench, tt, scratch deck with the X and Z currents probed). At 20 Hz the X current (98 nA) is the small difference of the Rin and Rf currents (630 nA each), so a nonlinearity of the arrays is six times larger against the capacitor current. Each array current carried HD2 at -65 dB, and both add in X. Tying every unit's substrate terminal to the middle of its segment changed nothing, while four times wider trim switches gave -64.5 dB (HD2 -67.1 dB). The cause is the switches' on-resistance, which moves with the signal in the three segments whose X end is not at X. The switches are now 20/0.45 um NMOS and 40/0.4 um PMOS (1/40 of a unit), and the bench gives -65.1, -60.9 and -66.5 dB at tt, ss_cold and ff_hot at code 0 (thd bench, every corner). ss_cold is the worst corner because the switches are slowest and the supply lowest there.
+- This also explains the first landing's THD of -68.7 dB at tt against -54.7 dB at ss_cold (full sign-off run of the first landing). The bench judged the calibrated code, 15 at tt (one group shorted by its switches) and 4 at ss_cold (four groups shorted). Code 0 shorts all five, so the bench now holds code 0 at every corner.
+
 ## Measurements
 - The first THD deck used ngspice's `fft` over four periods. ngspice pads the record to a power of two, so the bins no longer fell on the harmonics of 20 Hz, and a signal of known -44.68 dB read -6.8 dB. We replaced it with direct Fourier sums at 20 Hz and its harmonics.
 - The direct sums then read -44.85 dB, because the record holds both end points and the DC level leaked into every harmonic. The DC level is now taken out first, and the same signal reads -44.685 dB (thd_check bench, every corner).
@@ -29,3 +33,4 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The first phase margins of the stability bench took 180 degrees plus the loop phase at crossover as it came. A loop whose phase had wrapped past -180 degrees then read 332 degrees and passed; the planted compensation fault showed it (stability bench, tt). The margin is now folded into -180 to 180 degrees, and a loop of known margin (51.92 degrees) checks the measurement at every corner.
 - In the trim command's held run, `unset keepopinfo` after the noise analysis crashed ngspice 45 (segmentation fault, trim bench, tt). The option is now left set.
 - ngspice's `print all` on the noise plots wrote a column table rather than one vector a line, so the noise figures could not be read (trim bench, tt). The command uses `print line all`.
+- KLU ran the whole IP's calibration transient about an eighth faster at tt (6.0 against 6.8 minutes, scratch run of the trim bench's deck), with the same code. In the trim bench, however, one mismatch sample of the calibration deck stopped with 'timestep too small' at 148 ns and another ran ten times longer than with the default solver (trim bench, tt, samples 1 and 2). The transient keeps the default solver.
