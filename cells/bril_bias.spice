@@ -15,6 +15,15 @@ XMR8 ibias ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
 XMSN ibias en_hb vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 XMSP pref en_h vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1
 
+* OUTPUTS OFF WITH EN LOW
+* The class-AB bias nodes would float, and with them the output pairs of A1 and A2.
+XMSB1 ib1 en_h vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+XMSB2 ib2 en_h vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+XMSN1 vabn1 en_hb vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMSP1 vabp1 en_h vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+XMSN2 vabn2 en_hb vss vss sg13_hv_nmos w=1u l=1u ng=1  $ about 1 pA at 70 C against 21 nA
+XMSP2 vabp2 en_h vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+
 * PMOS REFERENCE, 1 uA
 XMN1 pref ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
 XMN2 pref ibias vss vss sg13_hv_nmos w=2u l=4u ng=1

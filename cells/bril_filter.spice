@@ -13,6 +13,10 @@ Xcore x s gp2 gn2 vdd vss bril_ccii_core
 Xa1 vcm sa out gp1 gn1 ib1 vabp1 vabn1 vdd vss bril_opamp
 Xout gp1 gn1 out vdd vss bril_outpair
 
+* OUTPUT-PAIR GATES OFF WITH EN LOW
+Xpd1 gp1 gn1 en_h en_hb vdd vss bril_pdclamp
+Xpd2 gp2 gn2 en_h en_hb vdd vss bril_pdclamp
+
 * RIN, FOUR SEGMENTS
 Xri1 in ri1 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
 Xri2 ri1 ri2 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
