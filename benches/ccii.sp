@@ -4,41 +4,32 @@ CCII- block: X pair current, 32:1 ratios, P/N gain mismatch and mirror pole
 * The core has a supply of its own. At quiescent it carries I_X in MP1, MP2
 * and MP3 and I_Z in MP4, so I_X = I(vdd_core) / (3 + 1/32).
 
-* SUPPLIES AND BIAS
-Vdd vdd 0 {vdd}
-Vdd_core vdd_core 0 {vdd}
-Ibias vdd ibias dc 1u
-Xbias ibias vdd 0 ib1 ib2 vabp1 vabn1 vabp2 vabn2 vdd vdd 0 bril_bias
-
-* CODE 14
-Vc4 c4 0 0
-Vc3 c3 0 {vdd}
-Vc2 c2 0 {vdd}
-Vc1 c1 0 {vdd}
-Vc0 c0 0 0
-Vb4 cb4 0 {vdd}
-Vb3 cb3 0 0
-Vb2 cb2 0 0
-Vb1 cb1 0 0
-Vb0 cb0 0 {vdd}
+.param code=14
+* This deck converges without the shunt that the whole IP needs. The shunt's
+* picoamps from the core's internal nodes would count in I(vdd_core), so it is
+* raised here.
+.option rshunt=1e15
+.include benches/supply.inc
+.include benches/code.inc
+Vdd_core vdd_core vss {vdd}
+Xbias ibias en_h en_hb ib1 ib2 vabp1 vabn1 vabp2 vabn2 vdd vdd vss bril_bias
 
 * CCII-
-Xa2 vcm x x gp gn ib2 vabp2 vabn2 vdd 0 bril_opamp
-Xccii x z gp gn vdd_core 0 bril_ccii_core
-Vmid mid 0 {vdd/2}
-Rvcm mid vcm 20k
-Vz z 0 {vdd/2}
-Vout out 0 {vdd/2}
-Rsrc mid in 10k
-Xri1 in ri1 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-Xri2 ri1 ri2 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-Xri3 ri2 ri3 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-Xri4 ri3 x c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-Xrf1 out rf1 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-Xrf2 rf1 rf2 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-Xrf3 rf2 rf3 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-Xrf4 rf3 x c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_rseg
-XCPX x 0 cparasitic c=0.3p
+Xa2 vcm x x gp gn ib2 vabp2 vabn2 vdd vss bril_opamp
+Xccii x z gp gn vdd_core vss bril_ccii_core
+Rvcm 0 vcm 20k
+Vz z 0 0
+Vout out 0 0
+Rsrc 0 in 10k
+Xri1 in ri1 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+Xri2 ri1 ri2 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+Xri3 ri2 ri3 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+Xri4 ri3 x c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+Xrf1 out rf1 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+Xrf2 rf1 rf2 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+Xrf3 rf2 rf3 c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+Xrf4 rf3 x c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_rseg
+XCPX x vss cparasitic c=0.3p
 Iforce 0 x dc 0 ac 1
 
 .control

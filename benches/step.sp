@@ -1,42 +1,57 @@
-one volt input steps with 100 us edges through 10 kOhm, code 14
+one volt input steps both ways from mid-supply, 100 us edges through 10 kOhm
 
-* SUPPLIES AND BIAS
-Vdd vdd 0 {vdd}
-Ibias vdd ibias dc 1u
-Ven en_h 0 {vdd}
-Venb en_hb 0 0
-
-* CODE 14
-Vc4 c4 0 0
-Vc3 c3 0 {vdd}
-Vc2 c2 0 {vdd}
-Vc1 c1 0 {vdd}
-Vc0 c0 0 0
-Vb4 cb4 0 {vdd}
-Vb3 cb3 0 0
-Vb2 cb2 0 0
-Vb1 cb1 0 0
-Vb0 cb0 0 {vdd}
+* The steps run at the lowest code whose cutoff is 106 Hz or less, the highest
+* cutoff that a trimmed filter may have. Lower codes put more current into X for
+* the same step, but no corner calibrates to them, and there the 100 us edge
+* alone holds the slope under 0.9 of 1/tau. The code is found by bisection on
+* the .ac cutoff, so the bench needs no calibration transient.
+.param code=16
+.include benches/supply.inc
+.include benches/code.inc
 
 * SOURCE AND LOAD
-* Up by 1 V at 0.2 ms, back down by 1 V at 10.2 ms
-Vsrc source 0 dc {vdd/2} ac 1 pwl(0 {vdd/2} 0.2m {vdd/2} 0.3m {vdd/2+1} 10.2m {vdd/2+1} 10.3m {vdd/2})
+* Up by 1 V at 0.2 ms and back at 6.7 ms, down by 1 V at 13.2 ms and back at
+* 19.7 ms. 6.5 ms is four time constants, so each edge starts within 2% of
+* its level.
+Vsrc source 0 dc 0 ac 1 pwl(0 0 0.2m 0 0.3m 1 6.7m 1 6.8m 0 13.2m 0 13.3m -1 19.7m -1 19.8m 0)
 Rsrc source in 10k
-Cload out 0 20p
-Rload out 0 1meg
+Cload out vss 20p
+Rload out vss 1meg
 
 .include cells/bril_filter.spice
-Xfilt in out vcm ibias en_h en_hb icmp c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd 0 bril_filter
-Xvcm vcm en_h en_hb vdd 0 bril_vcm
-XMD icmp icmp 0 0 sg13_hv_nmos w=2u l=4u
+Xfilt in out vcm ibias en_h en_hb icmp c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss bril_filter
+Xvcm vcm en_h en_hb vdd vss bril_vcm
+XMD icmp icmp vss vss sg13_hv_nmos w=2u l=4u  $ the comparator's bias diode
 
 .control
 save v(out) v(xfilt.x) v(source)
+
+* CODE AND TAU FROM THE SMALL-SIGNAL RESPONSE
+set low = 0
+set high = 31
+while $low < $high
+  let code = floor(($low + $high) / 2)
+  set code = "$&code"
+  alterparam code = $code
+  reset
+  ac dec 50 1 10k
+  let gain = db(v(out))
+  meas ac passband find gain at=1
+  let corner_level = passband - 3.0103
+  set corner_level = "$&corner_level"
+  meas ac fc when gain=$corner_level
+  if fc > 106
+    let next = $code + 1
+    set low = "$&next"
+  else
+    set high = $code
+  end
+end
+alterparam code = $high
+reset
 op
 let x_rest = v(xfilt.x)
 set x_rest = "$&x_rest"
-
-* TAU FROM THE SMALL-SIGNAL RESPONSE
 ac dec 50 1 10k
 let gain = db(v(out))
 meas ac passband find gain at=1
@@ -46,20 +61,32 @@ meas ac fc when gain=$corner_level
 let tau = 1 / (2 * pi * fc)
 set tau = "$&tau"
 set fc = "$&fc"
+echo "step_code = $high"
 
 * STEPS
-tran 2u 20m 0 10u
+* One ratio for each edge: up, back from up, down, back from down.
+tran 2u 21m 0 10u
 let slope = deriv(v(out))
-meas tran fall_slope min slope from=0.2m to=5m
-meas tran rise_slope max slope from=10.2m to=15m
+meas tran slope_up min slope from=0.2m to=3m
+meas tran slope_up_back max slope from=6.7m to=9.5m
+meas tran slope_down max slope from=13.2m to=16m
+meas tran slope_down_back min slope from=19.7m to=21m
+let ratio = -slope_up * $tau
+echo "peak_ratio = $&ratio"
+let ratio = slope_up_back * $tau
+echo "peak_ratio = $&ratio"
+let ratio = slope_down * $tau
+echo "peak_ratio = $&ratio"
+let ratio = -slope_down_back * $tau
+echo "peak_ratio = $&ratio"
 let x_dev = abs(v(xfilt.x) - $x_rest)
-meas tran x_peak max x_dev from=0 to=20m
-let ratio_up = -fall_slope * $tau
-let ratio_down = rise_slope * $tau
+meas tran x_peak max x_dev from=0 to=21m
 let x_mv = x_peak * 1000
-echo "peak_ratio = $&ratio_up"
-echo "peak_ratio = $&ratio_down"
+meas tran out_high max v(out) from=13.2m to=19.7m
+meas tran out_low min v(out) from=0.2m to=6.7m
 echo "x_excursion_mv = $&x_mv"
+echo "step_out_high_v = $&out_high"
+echo "step_out_low_v = $&out_low"
 echo "fc_step_hz = $fc"
 .endc
 .end
