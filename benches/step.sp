@@ -2,9 +2,8 @@ one volt input steps both ways from mid-supply, 100 us edges through 10 kOhm
 
 * The steps run at the lowest code whose cutoff is 106 Hz or less, the highest
 * cutoff that a trimmed filter may have. Lower codes put more current into X for
-* the same step, but no corner calibrates to them, and there the 100 us edge
-* alone holds the slope under 0.9 of 1/tau. The code is found by bisection on
-* the .ac cutoff, so the bench needs no calibration transient.
+* the same step, but no calibrated filter runs at them. The code is found by
+* bisection on the .ac cutoff, so the bench needs no calibration transient.
 .param code=16
 .include benches/supply.inc
 .include benches/code.inc
@@ -15,6 +14,15 @@ one volt input steps both ways from mid-supply, 100 us edges through 10 kOhm
 * its level.
 Vsrc source 0 dc 0 ac 1 pwl(0 0 0.2m 0 0.3m 1 6.7m 1 6.8m 0 13.2m 0 13.3m -1 19.7m -1 19.8m 0)
 Rsrc source in 10k
+
+* SLOPE MARKERS
+* The output slope peaks where an edge ends. Breakpoints every 0.25 us from 4 us
+* before to 10 us after each end keep the time steps there short, because a
+* difference across a 10 us step read the peak 3% low.
+Vmark1 mark1 0 pulse(0 1 0.296m 0.25u 0.25u 0 0.5u 28)
+Vmark2 mark2 0 pulse(0 1 6.796m 0.25u 0.25u 0 0.5u 28)
+Vmark3 mark3 0 pulse(0 1 13.296m 0.25u 0.25u 0 0.5u 28)
+Vmark4 mark4 0 pulse(0 1 19.796m 0.25u 0.25u 0 0.5u 28)
 Cload out vss 20p
 Rload out vss 1meg
 
@@ -65,7 +73,10 @@ echo "step_code = $high"
 
 * STEPS
 * One ratio for each edge: up, back from up, down, back from down.
-tran 2u 21m 0 10u
+* deriv is taken on a uniform 0.25 us grid, because on the simulator's own
+* steps (0.25 to 10 us) it read the peak up to 1.5% low.
+tran 0.25u 21m 0 10u
+linearize v(out) v(xfilt.x)
 let slope = deriv(v(out))
 meas tran slope_up min slope from=0.2m to=3m
 meas tran slope_up_back max slope from=6.7m to=9.5m
