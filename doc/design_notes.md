@@ -14,6 +14,9 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The first THD deck used ngspice's `fft` over four periods. ngspice pads the record to a power of two, so the bins no longer fell on the harmonics of 20 Hz, and a signal of known -44.68 dB read -6.8 dB. We replaced it with direct Fourier sums at 20 Hz and its harmonics.
 - The direct sums then read -44.85 dB, because the record holds both end points and the DC level leaked into every harmonic. The DC level is now taken out first, and the same signal reads -44.685 dB (thd_check bench, every corner).
 
+- The step bench's peak output slope was read from `deriv` on the simulator's own time points, which grow to 10 us away from the edges. The slope peaks about 1.5 us after an edge ends, and a difference across a long step read it up to 3% low (step bench, tt, code 14: 0.936 with steps up to 10 us, 0.965 with steps up to 1 us, 0.962 with 0.25 us everywhere). The bench now puts breakpoints every 0.25 us around each edge end and takes `deriv` on a uniform 0.25 us grid, which reads within 0.1% of the run with 0.25 us everywhere in one fifteenth of its time (build/run/l4n_step against l4o_step).
+- The first step bench held code 0, which gave 0.853 at ff_hot (fc 175 Hz, a state that no calibrated filter reaches) against 0.903 at tt. The bench now holds the lowest code whose cutoff is 106 Hz or less, found by bisection on the .ac cutoff, so it judges the fastest filter that the trim can leave and the largest X current of a calibrated filter.
+
 ## Op-amp and CCII- loop
 - Indirect compensation into the source of the self-cascoded summing mirror made A1 peak by 12.5 dB at 2.5 MHz with its phase past -180 degrees (A1 open loop, tt). The cascode's gm (about 12 uS) was far below the input pair's (50 uS), and a buffer in the Miller path needs several times the input gm. The Miller capacitors are now driven from the output through a PMOS follower, which blocks the feedforward path as well.
 - The CCII- loop at -1.2 uA into X had 48 degrees at tt, 51 at ss_cold and 45 at ff_hot. At 31 nA per device the floating class-AB pair coupled gn to gp through a pole near 20 to 35 kHz. The folding sinks were raised to 3 ib with the class-AB devices at ib/2, which gave 60.5, 63.9 and 57.3 degrees.
@@ -27,7 +30,22 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - In the Icarus order test, `$isunknown` on a concatenation reported unknowns with every bit known (Icarus 13), so the test uses a reduction-XOR check. A reset given at its declaration made no negedge, so the asynchronous reset never fired; the test drives it after 1 ns.
 
 ## Simulation
-- The operating point of the whole IP failed in gmin stepping, true gmin stepping and source stepping, although the filter alone and the calibration chain alone converged. ngspice's fallback transient operating point then started from zero with full supplies and left the integrator railed, so .ac and .noise ran about a wrong point. Node sets taken from the end of the calibration transient made it worse. With `rshunt=1e12` in every simulation the operating point converges by dynamic gmin stepping in under a minute. That shunt, however, leaks a few nA into X from the thousand nodes of the resistor arrays, and moved the output offset by about 3 mV (offset bench, tt: +1.95 mV with 1e12, -1.09 mV with 1e14). With 1e14 the whole IP converged at ss_cold, but in the full sign-off run the trim bench's operating point at tt fell back to a transient operating point that failed, and at ff_hot it settled in a wrong state (vcm 25 mV off the transient's). The configuration keeps 1e12 and accepts the 3 mV, which the offset row sees.
+- The operating point of the whole IP failed in gmin stepping, true gmin stepping and source stepping, although the filter alone and the calibration chain alone converged. ngspice's fallback transient operating point then started from zero with full supplies and left the integrator railed, so .ac and .noise ran about a wrong point. Node sets taken from the end of the calibration transient made it worse. With `rshunt=1e12` in every simulation the operating point converges by dynamic gmin stepping in under a minute. With ground at vss, however, that shunt leaked a few nA into X from the thousand nodes of the resistor arrays, and moved the output offset by about 3 mV (offset bench of the first landing, tt: +1.95 mV with 1e12, -1.09 mV with 1e14). With 1e14 the trim bench's operating point at tt fell back to a failing transient operating point, and at ff_hot it settled in a wrong state (vcm 25 mV off the transient's).
+- The benches that measure about an operating point (offset, thd, step, stability, ccii and the trim command's held deck) now put ground at mid-supply, so each shunt returns its node to about the level at which it sits, and the arrays leak almost nothing. The calibration transient keeps ground at vss, because the controller's bridges refer to it. We checked each row by running the same deck again with `rshunt=1e15`, at tt, and compared the shift with a tenth of the row's margin.
+
+| Row | Figure with 1e12 | With 1e15 | Shift | Tenth of the margin |
+|---|---|---|---|---|
+| offset_untrimmed (nominal) | -1.035 mV | -1.109 mV | 0.074 mV | 1.7 mV |
+| thd (code 0) | -65.03 dB | -65.00 dB | 0.02 dB | 1.5 dB |
+| virtual_ground (code 14) | 38.25 mV | 38.25 mV | 0.01 mV | 1.2 mV |
+| no_clipping (code 14, worst edge) | 0.9409 | 0.9399 | 0.0010 | 0.0041 |
+| cutoff_trimmed (code 16) | 100.53 Hz | 100.65 Hz | 0.12 Hz | 0.25 Hz (stretch row) |
+| noise_typical (code 16) | 9.807 uVrms | 9.781 uVrms | 0.026 uVrms | 0.019 uVrms |
+| supply_current | 64.91 uA | 64.90 uA | 0.004 uA | 9.5 uA |
+| pm_filter, pm_ccii at out = mid +- 1 V | 63.78, 47.19, 73.12, 54.34 deg | 63.78, 47.20, 73.12, 54.32 deg | 0.02 deg | 0.5 deg at a 60 degree margin |
+
+- Runs: offset, thd, step and stability at tt with their signoff run's deck, then the same deck with the shunt changed (build/run/l4_* against l4x_*, l4n_step against l4p_step for the step rows, trim_tt's held deck against l4x_trim). Every figure is from the op-amp of the first landing with the extracted core, before the compensation change.
+- What stays: the shunt of 1e12, for the operating points. Two figures were not settled by the check. With 1e15 the stability bench's quiescent operating point converged into a wrong state (out 1.3 V below mid-supply), so the quiescent margins were compared only through the two full-scale points. The noise moved by 0.026 uVrms against a tenth of a margin of 0.19 uVrms, so the noise row is judged again on the final circuit, where the margin is larger. The ccii bench sets `rshunt=1e15` in its own deck, because there, with Z and the far ends held by sources, the shunt moved I_X from 10.16 to 10.44 nA (ccii bench, tt), more than a tenth of its margin. That deck converges without help.
 - ngspice's integrated noise summary gave 450 uV for single devices of A1 in a filter whose total is 9.8 uV, while each device's spectrum was right and the spectra added up to the total. The trim command integrates the device spectra itself and checks that they add up to the total spectrum at every frequency.
 - The class-AB loop of A2 starts slowly at 10 nA, and X and the output are still settling 100 us after calibration. The trim command therefore compares its two runs on vcm and the bias pin, which settle within the transient and move with mismatch.
 - The first phase margins of the stability bench took 180 degrees plus the loop phase at crossover as it came. A loop whose phase had wrapped past -180 degrees then read 332 degrees and passed; the planted compensation fault showed it (stability bench, tt). The margin is now folded into -180 to 180 degrees, and a loop of known margin (51.92 degrees) checks the measurement at every corner.
