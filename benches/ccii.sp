@@ -15,7 +15,8 @@ Vdd_core vdd_core vss {vdd}
 Xbias ibias en_h en_hb ib1 ib2 vabp1 vabn1 vabp2 vabn2 vdd vdd vss bril_bias
 
 * CCII-
-Xa2 vcm x x gp gn ib2 vabp2 vabn2 vdd vss bril_opamp
+Xa2 vcm x gp gn ib2 vabp2 vabn2 vdd vss bril_opamp_ccii
+Xmiller2 x gp gn ib2 vdd vss bril_miller_ccii
 Xccii x z gp gn vdd_core vss bril_ccii_core
 Rvcm 0 vcm 20k
 Vz z 0 0

@@ -6,11 +6,13 @@ Xbias ibias en_h en_hb ib1 ib2 vabp1 vabn1 vabp2 vabn2 icmp vdd vss bril_bias
 
 * CCII-
 * A2 holds X at vcm; the X pair inside the core is its output stage
-Xa2 vcm xa x gp2 gn2 ib2 vabp2 vabn2 vdd vss bril_opamp
+Xa2 vcm xa gp2 gn2 ib2 vabp2 vabn2 vdd vss bril_opamp_ccii
+Xmiller2 x gp2 gn2 ib2 vdd vss bril_miller_ccii
 Xcore x s gp2 gn2 vdd vss bril_ccii_core
 
 * INTEGRATOR
-Xa1 vcm sa out gp1 gn1 ib1 vabp1 vabn1 vdd vss bril_opamp
+Xa1 vcm sa gp1 gn1 ib1 vabp1 vabn1 vdd vss bril_opamp
+Xmiller1 out gp1 gn1 vss bril_miller
 Xout gp1 gn1 out vdd vss bril_outpair
 
 * OUTPUT-PAIR GATES OFF WITH EN LOW

@@ -5,7 +5,8 @@
 Xbias ibias vdd vss ib1 ib2 vabp1 vabn1 vabp2 vabn2 vdd vdd vss bril_bias
 
 * OP-AMP
-Xa1 vcm s out gp gn ib1 vabp1 vabn1 vdd vss bril_opamp
+Xa1 vcm s gp gn ib1 vabp1 vabn1 vdd vss bril_opamp
+Xmiller out gp gn vss bril_miller
 Xout gp gn out vdd vss bril_outpair
 
 * RESISTORS

@@ -44,8 +44,8 @@ NOISE_GROUPS = (
     ("vcm", r"\.xvcm\."),
     ("resistors", r"\.xfilt\..*\.xr(i|f)\d\."),
     ("mirrors", r"\.xfilt\..*\.xcore\.x(mn|mp)4"),
-    ("a1", r"\.xfilt\..*\.(xa1|xout)\."),
-    ("a2", r"\.xfilt\..*\.(xa2|xcore)\."),
+    ("a1", r"\.xfilt\..*\.(xa1|xmiller1|xout)\."),
+    ("a2", r"\.xfilt\..*\.(xa2|xmiller2|xcore)\."),
     ("source", r"^rsrc$"),
 )
 

@@ -18,6 +18,11 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - Indirect compensation into the source of the self-cascoded summing mirror made A1 peak by 12.5 dB at 2.5 MHz with its phase past -180 degrees (A1 open loop, tt). The cascode's gm (about 12 uS) was far below the input pair's (50 uS), and a buffer in the Miller path needs several times the input gm. The Miller capacitors are now driven from the output through a PMOS follower, which blocks the feedforward path as well.
 - The CCII- loop at -1.2 uA into X had 48 degrees at tt, 51 at ss_cold and 45 at ff_hot. At 31 nA per device the floating class-AB pair coupled gn to gp through a pole near 20 to 35 kHz. The folding sinks were raised to 3 ib with the class-AB devices at ib/2, which gave 60.5, 63.9 and 57.3 degrees.
 - A2 runs at an eighth of A1's bias (125 nA). At quiescent gm_X R is only about 0.25, so the phase margin needs an input gm of at most about 8 uS.
+- A1's Miller capacitors used to hang on a PMOS follower of the output, fed by 4 ib from vdd. The follower's source sits one Vsg above out, so the current source ran out of headroom once out rose about 0.8 V above vdd/2. The filter loop had 60.7 degrees at out = vdd/2 but 47.2 at vdd/2 + 1 V (stability bench, tt, code 0). A1 now has direct Miller capacitors from out to gp1 and gn1 (bril_miller), each in series with an rhigh nulling resistor. A2 keeps the follower (bril_miller_ccii), because X never leaves vcm by more than the virtual-ground window.
+- With 40 kOhm nulling resistors and 8 pF a side, the filter loop had 63 to 65 degrees at tt and 75 to 77 at ss_cold, but 50 to 52 at ff_hot (scratch copy of the stability bench, schematic, code 0, all three output levels). rhigh is at its low corner there and loses another 10% to its temperature coefficient, and with 20 kOhm the margin fell to 38 degrees at ff_hot. The left half-plane zero has to sit near crossover to cancel the output pole (about 1.3 MHz with 175 uS of output gm into 21 pF). We sized the resistors at ff_hot and raised them to 80 kOhm, which gave 70 to 72 degrees at ff_hot and 82 to 85 at tt and ss_cold in the same scratch deck. Crossover then moves from about 400 kHz (ff_hot) to 900 kHz (ss_cold), since above the zero the loop gain runs flat until the output pole. A1's first stage has twice its old current, so holding the old crossover would have needed about 30 pF.
+- With the compensation moved out of the op-amp, the CCII- loop with 1.2 uA drawn out of X still had 55.2 degrees at tt with 12 pF, 2 of them on gn (scratch copy of the stability bench, schematic, code 0). 14 pF (3 on gn) gave 61.5 degrees and 16 pF split 4 and 4 gave 67.1, so the follower now drives 16 pF, half of it on gn.
+- The ccii bench's operating point fails at tt on the schematic (dynamic gmin, true gmin and source stepping all fail, and the transient operating point leaves X at 0.86 V), with the old op-amp as well as the new one. The deck raises rshunt to 1e15, and with the configuration's 1e12 the same deck converges by dynamic gmin stepping with I_X at 10.4 nA (scratch copy of the ccii bench, tt). This is still open, so the bench's figures are not valid until the deck converges without the shunt.
+- The folding sinks of both op-amps now have rhigh source resistors, and each sink reference has the same drop, so the sink ratio holds. A1's sinks drop 0.15 V at tt (5 ib in units of ib, 150 kOhm a unit), and A2's 0.1 V (3 ib, 800 kOhm for each ib). A1's tail went from 4 ib to 8 ib, and its sinks to 5 ib, so the summing branch still carries ib. The follower it no longer has paid for the extra 4 ib.
 
 ## Calibration chain
 - The first comparator (mirror-loaded first stage into a common-source second stage) did not resolve +3 mV within 2 us, because its high-impedance node carried the large second-stage gate and slewed 1.2 V on tens of nA. It now uses diode loads and a push-pull mirror output, so only the small output node is high impedance.
