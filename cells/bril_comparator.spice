@@ -26,6 +26,10 @@ XMN6 o2 m vss vss sg13_hv_nmos w=2u l=8u
 XMPD1 d1 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 XMPD2 d2 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
 XMPD3 o2 en vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+* icmp would float between XMNS and the bias mirror with en low, and the
+* mirror's gate coupled it 0.17 V above vdd at ff_hot. Once disabled both ends
+* sit at vdd, so the clamp carries no current with en high.
+XMPDI icmp en vdd vdd sg13_hv_pmos w=1u l=1u
 
 * OUTPUT INVERTER
 XMPO out o2 vdd vdd sg13_hv_pmos w=1u l=0.4u
