@@ -26,6 +26,16 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - At code 14 the replica's tau is 4.046 us (replica bench, tt), 1.7% over 3.979 us, from C_r's real value, its parasitics and the charge switch. With the threshold aiming at 4.12 us the SAR ends at code 15 at tt. The trim bench's fc decides whether the threshold moves.
 - In the Icarus order test, `$isunknown` on a concatenation reported unknowns with every bit known (Icarus 13), so the test uses a reduction-XOR check. A reset given at its declaration made no negedge, so the asynchronous reset never fired; the test drives it after 1 ns.
 
+## Power-down
+- With en low, vcm floated between the two open power switches of bril_vcm, and with it the gates of both op-amps' input pairs. The en-low operating point of the whole IP with the code held put it at 0.30 V at tt and 3.08 V at ff_hot (scratch deck), and in the first powerdown run it fell from 1.65 V to 0.67 V within the 0.5 ms of power-down and was still moving (powerdown bench, tt, schematic). A 1 um by 1 um NMOS (XMZ) now holds vcm at vss. It sits after the divider in the netlist, so the divider keeps its mismatch draws.
+- icmp, between the comparator's open input switch and the bias mirror, rose 0.17 V above vdd when en fell, coupled from the mirror gate (scratch transient with the code held, ff_hot). A 1 um by 1 um PMOS (XMPDI) in the comparator now holds it at vdd whenever the comparator is off. Both of its ends are at vdd then, so it carries no current with en high.
+- The output-stage gates (gp, gn), the class-AB bias nodes (vabp, vabn) and ib of both op-amps were already held by the first cut's switches. In the same scratch transient they lie within 10 mV of their rails about 1 us after en falls, at ff_hot and ss_cold. The remaining inner nodes of bril_opamp either are diode-connected (nb, ma) or drive no gate (na, tail, fb), so bril_opamp needs no clamp of its own.
+- The supply current decays for a while after en falls, from 1.96 uA 1 us after the edge to 63 nA after 50 us and 8.5 nA after 300 us (powerdown bench, tt, schematic). The bench therefore averages over the last 0.2 ms of the 0.5 ms power-down.
+- The first cut let en fall at 5 ms, when out was still 3.6 to 6.7 mV short of the level that it settles to after calibration (powerdown bench, every corner), so the return was judged against a moving level. Calibration leaves out about 0.1 V low, and en now falls at 8 ms, about 5 tau after done.
+- The first cut of the bench ended 1.5 ms after en rose, and its return scan read the length of that window for a filter that never came back, so it could pass one. The record now runs 8.5 ms past the rising edge, half a millisecond past the 8 ms bound of the row, and the code is compared during power-down as well as at the end.
+- rshunt returns every node to ground, which is vss in this bench. It does not hide a floating node's current here: the en-low operating point gave 6.1 nA with ground at vss and 3.3 nA with ground at mid-supply (scratch deck, tt), and the shunt itself carries at most 1.3 nA.
+- The filter's return error comes from X. With en low, Rin, Rf and the load leave X near 1.1 V, and A2 takes about 100 us to bring it back to vcm, while the mirrors put their share of that current on C. out then lies about 20 mV below its old level and returns with tau (scratch transient, tt and ff_hot).
+
 ## Simulation
 - The operating point of the whole IP failed in gmin stepping, true gmin stepping and source stepping, although the filter alone and the calibration chain alone converged. ngspice's fallback transient operating point then started from zero with full supplies and left the integrator railed, so .ac and .noise ran about a wrong point. Node sets taken from the end of the calibration transient made it worse. With `rshunt=1e12` in every simulation the operating point converges by dynamic gmin stepping in under a minute. That shunt, however, leaks a few nA into X from the thousand nodes of the resistor arrays, and moved the output offset by about 3 mV (offset bench, tt: +1.95 mV with 1e12, -1.09 mV with 1e14). With 1e14 the whole IP converged at ss_cold, but in the full sign-off run the trim bench's operating point at tt fell back to a transient operating point that failed, and at ff_hot it settled in a wrong state (vcm 25 mV off the transient's). The configuration keeps 1e12 and accepts the 3 mV, which the offset row sees.
 - ngspice's integrated noise summary gave 450 uV for single devices of A1 in a filter whose total is 9.8 uV, while each device's spectrum was right and the spectra added up to the total. The trim command integrates the device spectra itself and checks that they add up to the total spectrum at every frequency.
