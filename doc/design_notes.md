@@ -14,7 +14,7 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The first THD deck used ngspice's `fft` over four periods. ngspice pads the record to a power of two, so the bins no longer fell on the harmonics of 20 Hz, and a signal of known -44.68 dB read -6.8 dB. We replaced it with direct Fourier sums at 20 Hz and its harmonics.
 - The direct sums then read -44.85 dB, because the record holds both end points and the DC level leaked into every harmonic. The DC level is now taken out first, and the same signal reads -44.685 dB (thd_check bench, every corner).
 
-- The step bench's peak output slope was read from `deriv` on the simulator's own time points, which grow to 10 us away from the edges. The slope peaks about 1.5 us after an edge ends, and a difference across a long step read it up to 3% low (step bench, tt, code 14: 0.936 with steps up to 10 us, 0.965 with steps up to 1 us, 0.962 with 0.25 us everywhere). The bench now puts breakpoints every 0.25 us around each edge end and takes `deriv` on a uniform 0.25 us grid, which reads within 0.1% of the run with 0.25 us everywhere in one fifteenth of its time (build/run/l4n_step against l4o_step).
+- The step bench's peak output slope was read from `deriv` on the simulator's own time points, which grow to 10 us away from the edges. The slope peaks about 1.3 us after an edge ends, where the A2 loop lets go of X, and the reading depends on the time steps there (step bench, tt, code 14, first edge: 0.936 with steps up to 10 us, 0.965 up to 1 us, 0.995 with 0.25 us everywhere, which took 19 minutes). Breakpoints every 0.25 us around each edge end read 0.963 with a window of 14 us and 0.936 with one of 60 us, because each breakpoint restarts the integration at first order and damps the short peak. The bench keeps the 14 us window and takes `deriv` on a uniform 0.25 us grid. Its reading lies below the fine run's at every edge, so the row is judged on the low side (build/run/l4n_step, l4q_step and l4o_step).
 - The first step bench held code 0, which gave 0.853 at ff_hot (fc 175 Hz, a state that no calibrated filter reaches) against 0.903 at tt. The bench now holds the lowest code whose cutoff is 106 Hz or less, found by bisection on the .ac cutoff, so it judges the fastest filter that the trim can leave and the largest X current of a calibrated filter.
 
 ## Op-amp and CCII- loop
