@@ -175,13 +175,35 @@ def device_totals(vectors):
     return {device: integrated_rms(frequencies, vectors["onoise_" + device]) for device in devices}
 
 
-def group_noise(totals):
+def core_mirror_devices(netlist):
+    """Instances of bril_ccii_core whose gate is a 32:1 mirror's diode node (an or ap).
+
+    The extracted core numbers its devices afresh, so the output mirrors are found
+    by their gate net rather than by name.
+    """
+    found, inside = set(), False
+    for line in netlist.lower().split("\n"):
+        words = line.split()
+        if words[:2] == [".subckt", "bril_ccii_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 2 and words[0][0] in "xm" and words[2] in ("an", "ap"):
+            found.add(words[0])
+    return found
+
+
+def group_noise(totals, mirrors=()):
     """Root sum square of the device totals in each noise group, in V rms."""
+    groups = list(NOISE_GROUPS)
+    if mirrors:
+        extracted = r"\.xfilt\..*\.xcore\.(" + "|".join(sorted(mirrors)) + r")\."
+        groups.insert(2, ("mirrors", extracted))
     squares = {group: 0.0 for group, _ in NOISE_GROUPS}
     squares["other"] = 0.0
     for name, value in totals.items():
         path = name.split(".", 1)[1] if "." in name else name
-        group = next((group for group, pattern in NOISE_GROUPS if re.search(pattern, "." + path) or re.search(pattern, name)), "other")
+        group = next((group for group, pattern in groups if re.search(pattern, "." + path) or re.search(pattern, name)), "other")
         squares[group] += value ** 2
     return {group: math.sqrt(square) for group, square in squares.items()}
 
@@ -433,7 +455,8 @@ def measure(environment):
     totals = device_totals(printed_vectors(text))
     vn = logged(text, "onoise_total")
     idd = logged(text, "idle")
-    groups = {f"vn_{group}_uv": value * 1e6 for group, value in group_noise(totals).items()}
+    mirrors = core_mirror_devices(Path(netlist).read_text())
+    groups = {f"vn_{group}_uv": value * 1e6 for group, value in group_noise(totals, mirrors).items()}
     if not corner:
         return {"fc_hz": fc, "code": code, "gain_db": gain, "vn_uv": vn * 1e6, "idd_ua": idd * 1e6} | groups
     reference_text = run_ngspice(folder, "reference", deck(header, netlist, level_text(root, (REFERENCE,)), "",

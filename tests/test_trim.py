@@ -186,3 +186,31 @@ def test_real_levels_have_the_calibration_prefix():
     text = trim.truncated(trim.level_text(root), trim.CALIBRATION_PREFIX)
     assert "Xbias" in text and "Xcal" in text
     assert "Xa2" not in text and "Xvcm" not in text
+
+
+def test_mirrors_of_the_extracted_core_are_found_by_gate():
+    netlist = """.subckt bril_opamp inp inn gp gn ib vabp vabn vdd vss
+X9 an an vss vss sg13_hv_nmos w=1u l=1u
+.ends bril_opamp
+.subckt bril_ccii_core x z gp gn vdd vss
+X0 vdd gp n1 vdd sg13_hv_pmos w=8.5u l=10u
+X1 n2 an n3 vss sg13_hv_nmos w=10u l=10u
+X12 vdd ap n4 vdd sg13_hv_pmos w=8.5u l=10u
+X6 cp dn2 z vdd sg13_hv_pmos w=2u l=10u
+.ends bril_ccii_core
+"""
+    mirrors = trim.core_mirror_devices(netlist)
+    assert mirrors == {"x1", "x12"}
+    band = math.sqrt(2)
+    devices = {
+        "n.xdut.xfilt.xpath.xcore.x1.nsg13_hv_nmos": 1e-6,
+        "n.xdut.xfilt.xpath.xcore.x12.nsg13_hv_pmos": 1e-6,
+        "n.xdut.xfilt.xpath.xcore.x0.nsg13_hv_pmos": 2e-6,
+    }
+    groups = trim.group_noise(trim.device_totals(trim.printed_vectors(spectra(devices))), mirrors)
+    assert groups["mirrors"] == pytest.approx(math.sqrt(2) * 1e-6 * band)
+    assert groups["a2"] == pytest.approx(2e-6 * band)
+
+
+def test_a_core_without_mirror_gates_gives_no_mirror_group():
+    assert trim.core_mirror_devices(".subckt bril_ccii_core x z gp gn vdd vss\nX0 vdd gp n1 vdd p w=1u l=1u\n.ends\n") == set()
