@@ -89,7 +89,7 @@ XMA2N_3 m2n2 pref m2n3 vdd sg13_hv_pmos w=4u l=4u ng=1
 XMA2N_4 m2n3 pref m2n4 vdd sg13_hv_pmos w=4u l=4u ng=1
 XMA2N_5 m2n4 pref m2n5 vdd sg13_hv_pmos w=4u l=4u ng=1
 XMA2N_6 m2n5 pref vdd vdd sg13_hv_pmos w=4u l=4u ng=1
-XRAB2N vabn2 vabn2 sn2 vss sg13_hv_nmos w=1.9u l=2u ng=1
+XRAB2N vabn2 vabn2 sn2 vss sg13_hv_nmos w=5.7u l=6u ng=1  $ 3x W and L with A2's XMABN, for the sigma of I_X
 XRX2N sn2 sn2 vss vss sg13_hv_nmos w=40u l=10u ng=4
 XMA2P_1 vabp2 ibias m2p1 vss sg13_hv_nmos w=2u l=4u ng=1
 XMA2P_2 m2p1 ibias m2p2 vss sg13_hv_nmos w=2u l=4u ng=1
@@ -97,6 +97,6 @@ XMA2P_3 m2p2 ibias m2p3 vss sg13_hv_nmos w=2u l=4u ng=1
 XMA2P_4 m2p3 ibias m2p4 vss sg13_hv_nmos w=2u l=4u ng=1
 XMA2P_5 m2p4 ibias m2p5 vss sg13_hv_nmos w=2u l=4u ng=1
 XMA2P_6 m2p5 ibias vss vss sg13_hv_nmos w=2u l=4u ng=1
-XRAB2P vabp2 vabp2 sp2 vdd sg13_hv_pmos w=3.8u l=2u ng=1
+XRAB2P vabp2 vabp2 sp2 vdd sg13_hv_pmos w=11.4u l=6u ng=1  $ 3x W and L with A2's XMABP
 XRX2P sp2 sp2 vdd vdd sg13_hv_pmos w=68u l=10u ng=8
 .ends bril_bias

@@ -84,8 +84,10 @@ XM8B pb ma m8a vdd sg13_hv_pmos w=50u l=10u ng=5
 XM10 gp ma pb vdd sg13_hv_pmos w=50u l=2u ng=5
 
 * FLOATING CLASS-AB CONTROL
-XMABP gn vabp gp vdd sg13_hv_pmos w=10u l=2u ng=1
-XMABN gp vabn gn vss sg13_hv_nmos w=5u l=2u ng=1
+* Three times A1's W and L: with XRAB2N and XRAB2P in bril_bias these set I_X,
+* and their Vt mismatch gave I_X a sigma of about 7% at 2 um.
+XMABP gn vabp gp vdd sg13_hv_pmos w=30u l=6u ng=1
+XMABN gp vabn gn vss sg13_hv_nmos w=15u l=6u ng=1
 * same density as XMABN, so na sits at gn
-XMFN ma vabn na vss sg13_hv_nmos w=10u l=2u ng=1
+XMFN ma vabn na vss sg13_hv_nmos w=30u l=6u ng=1
 .ends bril_opamp_ccii

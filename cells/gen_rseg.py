@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Writes bril_rseg.spice, the trimmed rppd segment: (48 + code) units in series."""
+"""Writes bril_rseg.spice, the trimmed rppd segment: (42 + code) units in series."""
 from pathlib import Path
 
-UNIT = "rppd w=1u l=15.4u"
-FIXED = 48
+UNIT = "rppd w=1u l=17.85u"
+FIXED = 42
 GROUPS = ((4, 16), (3, 8), (2, 4), (1, 2), (0, 1))
 
 
@@ -13,7 +13,9 @@ def segment():
         ".subckt bril_rseg a x c4 c3 c2 c1 c0 cb4 cb3 cb2 cb1 cb0 vdd vss",
         "",
         "* FIXED UNITS",
-        "* 4032 Ohm units: 62 of them make the 250 kOhm nominal segment at code 14",
+        "* 4.66 kOhm units: 56 of them make the 261 kOhm segment at code 14, the typical code.",
+        "* 42 fixed units leave two codes or more at each end of the range between the",
+        "* wcs and bcs passives, whose RC differs by a factor of 1.51.",
     ]
     node = "a"
     for index in range(1, FIXED + 1):

@@ -24,8 +24,24 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - A1's Miller capacitors used to hang on a PMOS follower of the output, fed by 4 ib from vdd. The follower's source sits one Vsg above out, so the current source ran out of headroom once out rose about 0.8 V above vdd/2. The filter loop had 60.7 degrees at out = vdd/2 but 47.2 at vdd/2 + 1 V (stability bench, tt, code 0). A1 now has direct Miller capacitors from out to gp1 and gn1 (bril_miller), each in series with an rhigh nulling resistor. A2 keeps the follower (bril_miller_ccii), because X never leaves vcm by more than the virtual-ground window.
 - With 40 kOhm nulling resistors and 8 pF a side, the filter loop had 63 to 65 degrees at tt and 75 to 77 at ss_cold, but 50 to 52 at ff_hot (scratch copy of the stability bench, schematic, code 0, all three output levels). rhigh is at its low corner there and loses another 10% to its temperature coefficient, and with 20 kOhm the margin fell to 38 degrees at ff_hot. The left half-plane zero has to sit near crossover to cancel the output pole (about 1.3 MHz with 175 uS of output gm into 21 pF). We sized the resistors at ff_hot and raised them to 80 kOhm, which gave 70 to 72 degrees at ff_hot and 82 to 85 at tt and ss_cold in the same scratch deck. Crossover then moves from about 400 kHz (ff_hot) to 900 kHz (ss_cold), since above the zero the loop gain runs flat until the output pole. A1's first stage has twice its old current, so holding the old crossover would have needed about 30 pF.
 - With the compensation moved out of the op-amp, the CCII- loop with 1.2 uA drawn out of X still had 55.2 degrees at tt with 12 pF, 2 of them on gn (scratch copy of the stability bench, schematic, code 0). 14 pF (3 on gn) gave 61.5 degrees and 16 pF split 4 and 4 gave 67.1, so the follower now drives 16 pF, half of it on gn.
-- The ccii bench's operating point fails at tt on the schematic (dynamic gmin, true gmin and source stepping all fail, and the transient operating point leaves X at 0.86 V), with the old op-amp as well as the new one. The deck raises rshunt to 1e15, and with the configuration's 1e12 the same deck converges by dynamic gmin stepping with I_X at 10.4 nA (scratch copy of the ccii bench, tt). This is still open, so the bench's figures are not valid until the deck converges without the shunt.
+- The ccii bench's operating point fails at tt with the schematic core (dynamic gmin, true gmin and source stepping all fail, and the transient operating point leaves X at 0.86 V), with the old op-amp as well as the new one. The deck raises rshunt to 1e15, and with the configuration's 1e12 the same deck converges with I_X at 10.4 nA (scratch copy of the ccii bench, tt). With the extracted core, which every configuration simulates, the deck converges with 1e15 at every corner (ccii bench, tt, ss_cold, ff_hot), so the schematic core is only used for quick studies with the shunt.
 - The folding sinks of both op-amps now have rhigh source resistors, and each sink reference has the same drop, so the sink ratio holds. A1's sinks drop 0.15 V at tt (5 ib in units of ib, 150 kOhm a unit), and A2's 0.1 V (3 ib, 800 kOhm for each ib). A1's tail went from 4 ib to 8 ib, and its sinks to 5 ib, so the summing branch still carries ib. The follower it no longer has paid for the extra 4 ib.
+
+- With 80 kOhm nulling resistors the whole IP's calibration transient slowed to a crawl at tt (35 us of 117 us after 9 minutes). From 28 us, out, gn1, X and even vcm oscillated at 12.8 MHz (out from 0.9 to 2.1 V), while A1's output pair still carried 0.4 mA on its way up from power-up (scratch copy of the trim bench's transient, tt, to 29 us). At that current the output pair and the nulling resistor close a local loop through the gate capacitance, and the loop's gain grows with gm_out Rz. With 20 kOhm the same transient settled cleanly. We swept the resistor and Cc in copies of the stability bench at ff_hot and of the transient at tt:
+
+| Rz | Cc a side | Output pair | Filter loop at ff_hot, quiescent | Power-up transient at tt |
+|---|---|---|---|---|
+| 80 kOhm | 8 pF | 5 uA | 70.3 deg | oscillates |
+| 30 kOhm | 8 pF | 5 uA | 44.5 deg | |
+| 30 kOhm | 12 pF | 5 uA | 53.5 deg | |
+| 40 kOhm | 8 pF | 10 uA | 64.5 deg | oscillates |
+| 30 kOhm | 8 pF | 10 uA | 58.6 deg | settles |
+| 30 kOhm | 16 pF | 5 uA | 60.1 deg | settles |
+| 20 kOhm | 16 pF | 5 uA | 52.6 deg | settles |
+| 40 kOhm | 16 pF | 5 uA | 67.1 deg | settles |
+
+- A1 now has 40 kOhm and 16 pF a side. The power-up transient with it also settles at ff_hot (build/run/vA to vG, oC to oG, fE and fG).
+- I_X is set by the translinear loops of bril_bias against A2's class-AB devices, and the smallest devices there were 1.9/2 um (XRAB2N) and 5/2 um (XMABN), so sigma(I_X) was about 7%. XRAB2N, XRAB2P and A2's XMABN, XMABP and XMFN now have three times their W and L, which keeps their current density and their Vgs. I_X moved from 10.16 to 9.91 nA at tt (ccii bench).
 
 ## Calibration chain
 - The first comparator (mirror-loaded first stage into a common-source second stage) did not resolve +3 mV within 2 us, because its high-impedance node carried the large second-stage gate and slewed 1.2 V on tens of nA. It now uses diode loads and a push-pull mirror output, so only the small output node is high impedance.
@@ -33,6 +49,8 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The replica's segment faces C_r with its switch end, so that the trim switches swing over 0 to 2 V as near vcm in the filter, and opening the charge switch shares no segment charge onto C_r.
 - At code 14 the replica's tau is 4.046 us (replica bench, tt), 1.7% over 3.979 us, from C_r's real value, its parasitics and the charge switch. With the threshold aiming at 4.12 us the SAR ends at code 15 at tt. The trim bench's fc decides whether the threshold moves.
 - In the Icarus order test, `$isunknown` on a concatenation reported unknowns with every bit known (Icarus 13), so the test uses a reduction-XOR check. A reset given at its declaration made no negedge, so the asynchronous reset never fired; the test drives it after 1 ns.
+
+- The trim switches were widened for THD, and with the extracted core the codes rose to 16 at tt, 5 at ss_cold and 31 at ff_hot (powerdown bench, every corner), so ff_hot sat on the end of the range. The replica bench at the 16 crossings of the specification's ranges showed that the code depends on the passives alone: wcs gives codes 5.1 to 5.9 and bcs 31.3 to 32.3, a ratio of 1.51 in RC, whatever the transistors, supply and temperature (replica bench at every crossing, code interpolated between codes 0 and 31). Segments of (48 + code) units span only 1.65, so no threshold could keep two codes at each end. The segment is now (42 + code) units of 4.66 kOhm, 1.74 in span, and the replica bench gives codes of about 14.0 at tt, 3.9 at ss_wcs_3v0_70c and 27.4 at ff_bcs_3v6_0c, the two extremes. The LSB grows from 1.6 to 2.2% at the wcs end.
 
 ## Power-down
 - With en low, vcm floated between the two open power switches of bril_vcm, and with it the gates of both op-amps' input pairs. The en-low operating point of the whole IP with the code held put it at 0.30 V at tt and 3.08 V at ff_hot (scratch deck), and in the first powerdown run it fell from 1.65 V to 0.67 V within the 0.5 ms of power-down and was still moving (powerdown bench, tt, schematic). A 1 um by 1 um NMOS (XMZ) now holds vcm at vss. It sits after the divider in the netlist, so the divider keeps its mismatch draws.
