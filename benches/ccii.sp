@@ -34,23 +34,21 @@ XCPX x vss cparasitic c=0.3p
 Iforce 0 x dc 0 ac 1
 
 .control
-* QUIESCENT
-op
-let z_rest = i(Vz)
+* QUIESCENT AND 32:1 RATIOS AT 100 NA EACH WAY
+* Each way is a DC sweep from quiescent, so that the forced point starts from
+* the quiescent solution. A lone operating point at -100 nA failed every
+* stepping method at ss_cold.
+* Current into X leaves through MN1 and reaches Z through MN2, MP3 and MP4.
+dc Iforce 0 100n 100n
+let z_rest = i(Vz)[0]
 set z_rest = "$&z_rest"
-let ix = -i(Vdd_core) / (3 + 1/32)
+let ix = -i(Vdd_core)[0] / (3 + 1/32)
 let ix_na = ix * 1e9
 set ix_na = "$&ix_na"
-
-* 32:1 RATIOS AT 100 NA EACH WAY
-* Current into X leaves through MN1 and reaches Z through MN2, MP3 and MP4.
-alter Iforce dc = 100n
-op
-let ratio_n = 100n / (i(Vz) - $z_rest)
+let ratio_n = 100n / (i(Vz)[1] - $z_rest)
 set ratio_n = "$&ratio_n"
-alter Iforce dc = -100n
-op
-let ratio_p = 100n / ($z_rest - i(Vz))
+dc Iforce 0 -100n -100n
+let ratio_p = 100n / ($z_rest - i(Vz)[1])
 set ratio_p = "$&ratio_p"
 let e_pct = 100 * ($ratio_p / $ratio_n - 1)
 let iz_na = $ix_na / $ratio_n
