@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R9
      - The noise row holds the schematic core only.
      - moderate
-     - The locked noise rows follow the extracted core once bril_ccii_core has its layout.
-     - pending until the core is drawn (C1)
+     - The locked noise rows follow the extracted core, since bril_ccii_core has its layout.
+     - trim bench (C1)
    * - R10
      - At ss_cold a 1 V step drives 1.09 uA into X, above the +-1 uA at which the loop was to be judged.
      - moderate
@@ -70,10 +70,175 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - C1
      - With the drawn core, I_Z or the drain equalisation can move, so the filter could give 10.5 uVrms extracted and 9 uVrms on the schematic while every row passes.
      - moderate
-     - The drawn core's own configuration runs bril_filter around the extracted core at the calibrated code and holds its 0.5 Hz to 10 kHz noise to 10 uVrms at typical as a binding row.
-     - not built yet, listed in signoff/pending under ``ccii_core_layout``
+     - The core is drawn, and signoff/bril.toml simulates its extracted netlist in every bench, so the locked noise rows (noise_typical among them) bind the extracted core. The core's own configuration holds DRC, LVS and the 32:1 ratios of the extracted core.
+     - trim bench (vn_uv at tt), signoff/bril_ccii_core.toml
    * - C2
      - en low during calibration turns the bias off. If the controller restarts at the first bit, a comparator still without bias reads low, bit 4 is dropped, and an ff_hot die ends at code 15 or less with fc near 124 Hz.
      - serious
      - When en returns before done, the controller restarts at the 32-cycle bias wait.
      - controller order test in Icarus (en dropped during calibration, comparator input low during the wait)
+
+Review of the first landing
+---------------------------
+
+The landed design was reviewed against the specification over its whole range: the full output swing, the worst code for each row, every mode, the corners' crossings and mismatch at the extreme corners. Each finding came with a failing case. The runs named below are `signoff sim` runs of the bench at the corner given, with the drawn core extracted, unless the design notes say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A1's compensation follower ran out of headroom once out rose about 0.8 V above mid-supply. The filter loop had 10.8 degrees at ss_cold and 46 at tt with out = vdd/2 + 1 V, and no bench drove out that high.
+     - serious
+     - A1 has direct Miller capacitors (16 pF a side) from out to gp1 and gn1, each through a 40 kOhm nulling resistor (bril_miller). A2 keeps its follower in bril_miller_ccii, because X stays at vcm. The stability bench judges the filter loop at out = vdd/2 and vdd/2 +- 1 V, and the step bench steps both ways.
+     - stability bench (pm_filter at three output levels), step bench (four edges), every corner and the 16 crossings
+   * - L2
+     - The trimmed cutoff sat high (101.9, 101.1 and 103.5 Hz), and the replica's own excess and the corner spread of the mirror-pole shift were not corrected.
+     - serious
+     - The segments are now 42 + code units, so the code keeps two codes of room at each end at every crossing, and the cutoff at tt lands at 99.7 Hz. The corner spread of the pole shift was not narrowed (see the design notes).
+     - trim bench at every corner and crossing, 20 cutoff samples at ss_cold and at ff_hot (`make records`)
+   * - L3
+     - The noise at tt was 9.77 uVrms against 10, with the op-amps' folding sinks as large as their input pairs and I_X set by small devices (sigma about 7%).
+     - moderate
+     - Degenerated folding sinks, A1's tail at 8 ib, and three times the W and L of the translinear devices that set I_X.
+     - trim bench (vn_uv with its breakdown), 10 noise samples at tt (`make records`)
+   * - L4
+     - rshunt=1e12 drew about 3 nA out of X through the resistor arrays and moved the offset by 3 mV and I_X by 1 nA.
+     - moderate
+     - Benches that measure about an operating point put ground at mid-supply. Each row was compared with the same deck at 1e15, and every shift but the noise's is under a tenth of its margin. The ccii bench runs at 1e15.
+     - design notes (Simulation), runs named there
+   * - L5
+     - THD was -54.7 dB at ss_cold against -68.7 at tt, unexplained.
+     - moderate
+     - The trim switches' on-resistance in the three segments away from X was the cause. The switches are wider, the bench holds code 0 and prints HD2 and HD3.
+     - thd bench at every corner, 5 samples at ss_cold (`make records`)
+   * - L6
+     - With en low the output-stage gates and class-AB stacks floated, and nothing measured the power-down state.
+     - moderate
+     - Clamps on gp, gn, vabp, vabn, ib, vcm and the comparator's bias node. The powerdown bench calibrates, drops en, raises it and prints the supply current with en low, the code change, done and the return time.
+     - powerdown bench (idd_pd_ua, code_change, done_held, return_ms at every corner)
+   * - L7
+     - The step and stability decks held code 14, so at ss_cold the step drove less current into X than a calibrated filter does.
+     - minor
+     - Stability holds code 0, the worst of 0 and 31. The step bench holds the lowest code whose cutoff is 106 Hz or less.
+     - stability and step benches
+   * - L8
+     - The trim command's same-draw check compared levels that another draw moves by only 1 mV.
+     - minor
+     - It compares the bias pin, vabp2 and pref to 0.2 mV, levels that another draw moves by millivolts.
+     - trim bench mismatch samples
+   * - L9
+     - The idle current was averaged while it still settled.
+     - minor
+     - It is averaged over a short transient of the held state, which starts from its operating point.
+     - trim bench (idd_ua)
+   * - L10
+     - Files were left at the repository root.
+     - minor
+     - Removed.
+     - repository
+   * - L11
+     - CI took 41 minutes on 8 cores.
+     - minor
+     - The trim samples run only the calibration chain, THD holds code 0 without a calibration, stability holds one code.
+     - bench run times printed by CI
+   * - L12
+     - The code and supply blocks were repeated in four decks and the THD routine was copied into its check.
+     - minor
+     - benches/supply.inc and benches/code.inc are shared, and the thd bench checks its own routine on a known signal in the same run.
+     - thd bench (thd_check_db)
+
+Review of the compensation change
+---------------------------------
+
+Before A1's compensation was rebuilt (L1), the change was reviewed by a reviewer with no part in it, given only the specification and the change. The change moved the compensation out of bril_opamp into a cell for each loop (direct Miller with nulling resistors for A1, a follower Miller for A2), degenerated the folding sinks and doubled A1's tail. The reviewer worked each case by hand, and the table gives its findings with what was done. Operating points come from copies of the stability bench with vdd set to 3.0 V (build/run/hr_ff_hot and hr_ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The Miller zero over the swing: the weaker output device keeps 65 to 77 uS, and the zero stays in the left half-plane at every corner.
+     - rejected
+     - The resistors were sized at ff_hot, where the margin is lowest. The hand model's margins were upper bounds: 40 kOhm with 8 pF gave 50 to 52 degrees at ff_hot in simulation.
+     - stability bench at every corner and crossing
+   * - A2
+     - The class-AB pair links gp and gn near 130 to 200 kHz, and an uneven split of Cc makes a doublet.
+     - minor
+     - Cc is split equally (16 pF a side). The filter loop keeps 67 degrees or more at all three output levels at every corner, so no doublet shows at crossover.
+     - stability bench (pm_filter at out = vdd/2 and vdd/2 +- 1 V)
+   * - A3
+     - A1's slew on the 1 V step.
+     - rejected
+     - None.
+     - step bench (peak_ratio)
+   * - A4
+     - A2's degenerated sinks at ff 70 C 3.0 V with X sourcing 1.2 uA could leave saturation.
+     - moderate
+     - None needed. The sinks are long stacks in weak inversion, and their Vds there is 0.224 V against about 0.12 V for saturation (0.245 V at quiescent).
+     - copy of the stability bench at ff_hot with vdd 3.0 V; pm_ccii and x_excursion_mv at the crossings
+   * - A5
+     - A1's sinks at ff 70 C 3.0 V with out at vdd/2 + 1 V.
+     - minor
+     - None needed. Their Vds is 0.429 V there.
+     - the same copy
+   * - A6
+     - The degeneration resistors' own noise limits the gain, so noise would reach only 8.6 to 8.7 uVrms and never the 8 uVrms stretch row.
+     - minor
+     - Accepted. The noise at tt is 8.55 uVrms, and the 8 uVrms stretch row stays missed.
+     - trim bench (vn_uv and its breakdown)
+   * - A7
+     - The nulling resistors' noise.
+     - rejected
+     - None.
+     - trim bench (vn_a1_uv)
+   * - A8
+     - A2's follower current source at ss 0 C 3.0 V.
+     - minor
+     - The follower's well is tied to its source. Its current source keeps 0.87 V at ss_cold with vdd 3.0 V and 1.09 V at ff_hot.
+     - the same copies
+   * - A9
+     - The CCII- loop's 54.3 degrees with 1.2 uA out of X was left to unstated resizing, and the follower's 72 kOhm puts a corner near crossover.
+     - moderate
+     - The follower drives 16 pF split equally between gn and gp. pm_ccii is 63.9 degrees or more at every corner.
+     - stability bench (pm_ccii at 0 and +-1.2 uA)
+   * - A10
+     - Power-down with the new cells: gn1 could be pulled below ground through Cc.
+     - minor
+     - gp1 and gn1 are clamped by bril_pdclamp, and the follower's source is fed from ib2, which bril_bias pulls to vdd.
+     - powerdown bench at every corner and crossing
+   * - A11
+     - Offset from the added tail current; an undegenerated sink reference.
+     - rejected for A1's tail, minor for the reference
+     - Each sink reference is degenerated at the same drop as its sinks.
+     - offset bench (30 samples)
+   * - A12
+     - Supply current.
+     - rejected
+     - None.
+     - trim bench (idd_ua)
+   * - A13
+     - THD at 1 Vpp and 20 Hz.
+     - rejected
+     - None.
+     - thd bench
+   * - A14
+     - Size of Cc.
+     - minor
+     - A1 uses 32 pF (16 cap_cmim units, about 21,300 um2) and A2 16 pF (8 units, about 10,700 um2).
+     - datasheet (pending)
+   * - A15
+     - Found in simulation after the review: with 80 kOhm nulling resistors the output pair and the resistor closed a local loop that oscillated at 12.8 MHz during power-up, while the pair carried 0.4 mA.
+     - serious
+     - 40 kOhm with 16 pF a side. The power-up transient settles at tt and ff_hot.
+     - trim bench calibration transient at every corner and crossing; design notes
