@@ -95,7 +95,7 @@ The landed design was reviewed against the specification over its whole range: t
    * - L1
      - A1's compensation follower ran out of headroom once out rose about 0.8 V above mid-supply. The filter loop had 10.8 degrees at ss_cold and 46 at tt with out = vdd/2 + 1 V, and no bench drove out that high.
      - serious
-     - A1 has direct Miller capacitors (16 pF a side) from out to gp1 and gn1, each through a 40 kOhm nulling resistor (bril_miller). A2 keeps its follower in bril_miller_ccii, because X stays at vcm. The stability bench judges the filter loop at out = vdd/2 and vdd/2 +- 1 V, and the step bench steps both ways.
+     - A1 has direct Miller capacitors (24 pF a side) from out to gp1 and gn1, each through a 20 kOhm nulling resistor (bril_miller). A2 keeps its follower in bril_miller_ccii, because X stays at vcm. The stability bench judges the filter loop at out = vdd/2 and vdd/2 +- 1 V, and the step bench steps both ways.
      - stability bench (pm_filter at three output levels), step bench (four edges), every corner and the 16 crossings
    * - L2
      - The trimmed cutoff sat high (101.9, 101.1 and 103.5 Hz), and the replica's own excess and the corner spread of the mirror-pole shift were not corrected.
@@ -175,7 +175,7 @@ Before A1's compensation was rebuilt (L1), the change was reviewed by a reviewer
    * - A2
      - The class-AB pair links gp and gn near 130 to 200 kHz, and an uneven split of Cc makes a doublet.
      - minor
-     - Cc is split equally (16 pF a side). The filter loop keeps 67 degrees or more at all three output levels at every corner, so no doublet shows at crossover.
+     - Cc is split equally (24 pF a side). The filter loop keeps its margin at all three output levels at every corner, so no doublet shows at crossover.
      - stability bench (pm_filter at out = vdd/2 and vdd/2 +- 1 V)
    * - A3
      - A1's slew on the 1 V step.
@@ -235,10 +235,10 @@ Before A1's compensation was rebuilt (L1), the change was reviewed by a reviewer
    * - A14
      - Size of Cc.
      - minor
-     - A1 uses 32 pF (16 cap_cmim units, about 21,300 um2) and A2 16 pF (8 units, about 10,700 um2).
+     - A1 uses 48 pF (24 cap_cmim units, about 32,000 um2) and A2 16 pF (8 units, about 10,700 um2).
      - datasheet (pending)
    * - A15
      - Found in simulation after the review: with 80 kOhm nulling resistors the output pair and the resistor closed a local loop that oscillated at 12.8 MHz during power-up, while the pair carried 0.4 mA.
      - serious
-     - 40 kOhm with 16 pF a side. The power-up transient settles at tt and ff_hot.
+     - 40 kOhm with 16 pF a side settled at tt and ff_hot but oscillated at the crossing ff, wcs, 3.6 V, 0 C, where A1's slow sink bias lets the output pair carry 2.7 mA during power-up. A1 now has 20 kOhm with 24 pF a side, and 25 kOhm still oscillated there.
      - trim bench calibration transient at every corner and crossing; design notes

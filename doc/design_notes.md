@@ -40,7 +40,8 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 | 20 kOhm | 16 pF | 5 uA | 52.6 deg | settles |
 | 40 kOhm | 16 pF | 5 uA | 67.1 deg | settles |
 
-- A1 now has 40 kOhm and 16 pF a side. The power-up transient with it also settles at ff_hot (build/run/vA to vG, oC to oG, fE and fG).
+- 40 kOhm and 16 pF settled at tt and ff_hot, but the calibration transient at the crossing ff, wcs, 3.6 V, 0 C crawled again (40 us in 23 minutes, `make crossings`). From 10 us, out swung from 0.5 to 1.5 V and vcm from 1.6 to 2.2 V, while the output pair carried 1.5 to 2.7 mA (copy of that transient to 12 us). The pair carries that current because A1's folding sinks still charge their gates then: their bias node nb rises from 0.63 V at 8 us to 1.07 V at 16 us, so the input pair's current lifts gn1 to 1.8 V while gp1 sits at 1.2 V. With more gm in the pair the local loop through Rz loses its margin. In copies of that transient to 16 us, 25 kOhm with 24 pF oscillated, while 20 kOhm and 15 kOhm settled. In copies of the stability bench at ff_hot the filter loop had 65.1, 61.0 and 56.8 degrees at 25, 20 and 15 kOhm with 24 pF a side (build/run/xsH to xsJ, vH to vJ).
+- A1 now has 20 kOhm and 24 pF a side (24 cap_cmim units, about 32,000 um2). The slow start of nb, and the power-up current of up to 2.7 mA for some tens of microseconds that it causes, are left open.
 - I_X is set by the translinear loops of bril_bias against A2's class-AB devices, and the smallest devices there were 1.9/2 um (XRAB2N) and 5/2 um (XMABN), so sigma(I_X) was about 7%. XRAB2N, XRAB2P and A2's XMABN, XMABP and XMFN now have three times their W and L, which keeps their current density and their Vgs. I_X moved from 10.16 to 9.91 nA at tt (ccii bench).
 
 ## Calibration chain
