@@ -68,25 +68,26 @@ The items still open are listed in `signoff/pending`, which CI prints. Until the
 
 ## Using it
 
-The project needs the sign-off command `signoff` (installed on the machine, see `signoff help`), ngspice 45 with its Icarus Verilog co-simulation library (ivlng), Icarus Verilog 13, Python 3 with pytest, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
-
-Two commands do all the set-up on a fresh machine:
+The project needs the sign-off command `signoff` (installed on the machine, see `signoff help`), ngspice 45 with its Icarus Verilog co-simulation library (ivlng), Icarus Verilog 13, KLayout with its Python module, Python 3 with pytest, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make trim` | The main job: builds the controller, then powers up, resets and calibrates the whole IP at the typical corner and prints the code, the cutoff, the noise and the rest of the trim figures (about 7 minutes) |
-| `make test` | The tests: the controller's order test in Icarus, the unit tests of the measurement scripts, then `signoff run signoff/bril.toml` over every bench, corner and mismatch sample, the open items and each bench's run time. `.ci/run` installs pytest and calls it |
-
-On 8 cores `make test` took 41 minutes in its run of 2026-12-24, most of it the 23 trim runs (about 8 minutes of one core each) and the three THD transients (up to 30 minutes each).
+| `make test` | The tests: the controller's order test in Icarus, the unit tests of the scripts, then `signoff run` on signoff/bril_ccii_core.toml (DRC, LVS and the 32:1 ratios of the drawn core) and on signoff/bril.toml (every bench, corner and mismatch sample, with the core extracted), the open items and each bench's run time. `.ci/run` installs pytest and calls it |
+| `make layout` | Draws the CCII- core into build/layout/bril_ccii_core.gds |
+| `make rules` | Measures the latch-up tie distance and the wide-metal spacing on the drawn core |
+| `make crossings` | Runs trim and stability at the 16 crossings of the specification's ranges and the other benches at four of them, once, outside CI, and writes doc/crossings.md (about an hour on 8 cores) |
+| `make records` | Runs the mismatch records that are too long for CI (cutoff at ss_cold and ff_hot, noise at tt, THD at ss_cold) and writes doc/mismatch.md |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block; bril_filter, bril_cal and bril are the levels above the leaves |
+| cells/ | one SPICE subcircuit a block; bril_filter, bril_cal and bril are the levels above the leaves; gen_rseg.py and gen_ccii_core.py write the two generated cells |
+| layout/ | ccii_core.py, the KLayout script that draws bril_ccii_core from the kit's PCells |
 | rtl/ | bril_ctrl.sv, the SAR controller with its clock gate |
 | benches/ | ngspice decks of the sign-off benches and of the measurement checks |
-| scripts/ | the trim command and the bench timer |
-| signoff/ | the sign-off configuration, the specification's locked limits and the open items |
+| scripts/ | the trim command, the rule checks of the drawn core, the crossings and mismatch records, the layout plot and the bench timer |
+| signoff/ | the two sign-off configurations, the specification's locked limits and the open items |
 | tests/ | unit tests of the scripts, the controller's order test and the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review, the crossings and mismatch records and the layout plot |
