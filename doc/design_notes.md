@@ -53,6 +53,8 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 
 - The trim switches were widened for THD, and with the extracted core the codes rose to 16 at tt, 5 at ss_cold and 31 at ff_hot (powerdown bench, every corner), so ff_hot sat on the end of the range. The replica bench at the 16 crossings of the specification's ranges showed that the code depends on the passives alone: wcs gives codes 5.1 to 5.9 and bcs 31.3 to 32.3, a ratio of 1.51 in RC, whatever the transistors, supply and temperature (replica bench at every crossing, code interpolated between codes 0 and 31). Segments of (48 + code) units span only 1.65, so no threshold could keep two codes at each end. The segment is now (42 + code) units of 4.66 kOhm, 1.74 in span, and the replica bench gives codes of about 14.0 at tt, 3.9 at ss_wcs_3v0_70c and 27.4 at ff_bcs_3v6_0c, the two extremes. The LSB grows from 1.6 to 2.2% at the wcs end.
 
+- With the segments of 42 + code units the trimmed cutoff is 99.75, 100.25 and 102.06 Hz at tt, ss_cold and ff_hot, at codes 14, 4 and 26, and the 20 mismatch samples span 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot (`make records`). The threshold was left where it was, because tt already lands within 0.3% of 100 Hz. The mirror pole is 2.58, 2.92 and 2.12 kHz (ccii bench, tt, ss_cold and ff_hot), and it raises the cutoff by about fc/f_m, 3.9, 3.4 and 4.7%. That corner spread was not narrowed. The pole follows A2's bandwidth, and A2's compensation went from 12 to 16 pF to hold the CCII- loop's margin with 1.2 uA out of X, so a faster A2 would cost that margin. One ff_hot sample at 103.9 Hz misses the 3% stretch row.
+
 ## Power-down
 - With en low, vcm floated between the two open power switches of bril_vcm, and with it the gates of both op-amps' input pairs. The en-low operating point of the whole IP with the code held put it at 0.30 V at tt and 3.08 V at ff_hot (scratch deck), and in the first powerdown run it fell from 1.65 V to 0.67 V within the 0.5 ms of power-down and was still moving (powerdown bench, tt, schematic). A 1 um by 1 um NMOS (XMZ) now holds vcm at vss. It sits after the divider in the netlist, so the divider keeps its mismatch draws.
 - icmp, between the comparator's open input switch and the bias mirror, rose 0.17 V above vdd when en fell, coupled from the mirror gate (scratch transient with the code held, ff_hot). A 1 um by 1 um PMOS (XMPDI) in the comparator now holds it at vdd whenever the comparator is off. Both of its ends are at vdd then, so it carries no current with en high.
