@@ -110,7 +110,7 @@ The landed design was reviewed against the specification over its whole range: t
    * - L4
      - rshunt=1e12 drew about 3 nA out of X through the resistor arrays and moved the offset by 3 mV and I_X by 1 nA.
      - moderate
-     - Benches that measure about an operating point put ground at mid-supply. Each row was compared with the same deck at 1e15, and every shift but the noise's is under a tenth of its margin. The ccii bench runs at 1e15.
+     - Benches that measure about an operating point put ground at mid-supply. Each row was compared with the same deck at 1e15, before the compensation change. Against the final margins every shift is under a tenth of its margin (the noise moved by 0.026 uVrms, and its margin at tt is now 1.45 uVrms). The ccii bench runs at 1e15.
      - design notes (Simulation), runs named there
    * - L5
      - THD was -54.7 dB at ss_cold against -68.7 at tt, unexplained.
