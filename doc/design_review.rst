@@ -145,7 +145,7 @@ The landed design was reviewed against the specification over its whole range: t
    * - L11
      - CI took 41 minutes on 8 cores.
      - minor
-     - The trim samples run only the calibration chain, THD holds code 0 without a calibration, stability holds one code.
+     - The trim samples run only the calibration chain, THD holds code 0 without a calibration, stability holds one code. The CI run of 2026-12-24 took 24 minutes on 8 cores and 162 core-minutes of bench run time.
      - bench run times printed by CI
    * - L12
      - The code and supply blocks were repeated in four decks and the THD routine was copied into its check.

@@ -36,33 +36,44 @@ H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The cutoff is trimme
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the full sign-off run of 2026-12-24 (`make test`, which runs `signoff run signoff/bril.toml`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). Mismatch runs use 20 samples (cutoff) and 30 samples (offset) at tt.
+The figures come from the CI run of 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`), unless a row names another run. Every bench simulates the drawn CCII- core from its extracted netlist and every other block from its schematic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). The margin is the distance of the worst figure from its limit.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Margin |
 |---|---|---|---|---|---|
-| Function after power-up, reset and calibration | works | works | works | works | met |
-| Cutoff after trim | 94 to 106 Hz | 101.9 Hz | 101.1 Hz | 103.5 Hz | met |
-| Cutoff after trim, 20 mismatch samples | 94 to 106 Hz | 99.9 to 104.5 Hz | | | met |
-| Cutoff after trim within 3% (stretch) | 97 to 103 Hz | 101.9 Hz | 101.1 Hz | 103.5 Hz | missed at ff_hot |
-| Trim code | | 15 | 4 | 29 | |
-| Calibration cycles | at most 200 | 80 | 80 | 80 | met |
-| Transitions after done (code, gated clock, comparator) | 0 | 0 | 0 | 0 | met |
-| Output noise, 0.5 Hz to 10 kHz | 10 uVrms at tt, 13 at every corner | 9.77 uVrms | 9.00 uVrms | 10.90 uVrms | met |
-| Output noise at tt (stretch) | 8 uVrms | 9.77 uVrms | | | missed |
-| Noise of the plain active-RC filter, same bench | | 14.23 uVrms | 12.99 uVrms | 16.01 uVrms | |
-| sqrt(2kT/C) floor at 50 pF | | 12.87 uVrms | 12.28 uVrms | 13.77 uVrms | |
-| Noise advantage over the plain filter | at least 2.2 dB at tt | 3.27 dB | 3.18 dB | 3.34 dB | met |
-| THD at 1.0 Vpp, 20 Hz | at most -50 dB | -68.7 dB | -54.7 dB | -68.0 dB | met |
-| Untrimmed output offset, mean +- 3 sigma of 30 samples | -20 to 20 mV | 0.3 to 3.4 mV | | | met |
-| Phase margin, filter loop (quiescent, out +-0.5 V) | at least 55 deg | 59.7 deg | 60.5 deg | 59.1 deg | met |
-| Phase margin, CCII- loop (quiescent, +-1.2 uA into X) | at least 55 deg | 59.9 deg | 62.8 deg | 57.1 deg | met |
-| X excursion on a 1 V step with 100 us edges | at most 50 mV | 32.3 mV | 30.6 mV | 37.2 mV | met |
-| Peak output slope on that step, times tau, over 1 V | at least 0.9 | 0.942 | 0.955 | 0.907 | met |
-| Supply current after calibration | at most 160 uA at tt | 69.7 uA | 60.6 uA | 80.8 uA | met |
+| Function after power-up, reset and calibration | works | works | works | works | |
+| Cutoff after trim | 94 to 106 Hz | 99.75 Hz | 100.25 Hz | 102.06 Hz | 3.9 Hz |
+| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.97 to 103.73 Hz | | | 2.3 Hz |
+| Cutoff after trim within 3% (stretch) | 97 to 103 Hz | 99.75 Hz | 100.25 Hz | 102.06 Hz | met at the corners; missed by 4 of 16 crossings and by samples at tt and ff_hot |
+| Trim code | | 14 | 4 | 26 | |
+| Calibration cycles | at most 200 | 80 | 80 | 80 | 120 |
+| Transitions after done (code, gated clock, comparator) | 0 | 0 | 0 | 0 | |
+| Output noise, 0.5 Hz to 10 kHz | 10 uVrms at tt, 13 at every corner | 8.56 uVrms | 7.80 uVrms | 9.61 uVrms | 1.45 uVrms at tt |
+| Output noise at tt (stretch) | 8 uVrms | 8.56 uVrms | | | missed by 0.56 uVrms |
+| Noise of the plain active-RC filter, same bench | | 13.61 uVrms | 12.40 uVrms | 15.34 uVrms | |
+| Noise advantage over the plain filter | at least 2.2 dB at tt | 4.03 dB | 4.03 dB | 4.06 dB | 1.83 dB |
+| THD at 1.0 Vpp, 20 Hz, code 0 | at most -50 dB | -64.8 dB | -60.8 dB | -65.9 dB | 10.8 dB |
+| HD2, HD3 of the same | | -68.2, -75.4 dB | -62.0, -77.9 dB | -71.3, -72.3 dB | |
+| Untrimmed output offset, mean +- 3 sigma of 30 samples | -20 to 20 mV | -2.33 to 0.38 mV | | | 17.7 mV |
+| Phase margin, filter loop (out = vdd/2, vdd/2 +- 1 V) | at least 55 deg | 71.7 deg | 82.7 deg | 61.0 deg | 6.0 deg |
+| Phase margin, CCII- loop (0 and +-1.2 uA into X) | at least 55 deg | 67.2 deg | 70.6 deg | 63.9 deg | 8.9 deg |
+| X excursion on 1 V steps both ways with 100 us edges | at most 50 mV | 40.2 mV | 38.6 mV | 44.7 mV | 5.3 mV |
+| Peak output slope on those steps, times tau, over 1 V | at least 0.9 | 0.925 | 0.926 | 0.908 | 0.008 |
+| Supply current after calibration | at most 160 uA at tt | 64.9 uA | 57.3 uA | 73.8 uA | 95 uA |
+| Supply current with en low (project's own) | at most 1 uA | 0.007 uA | 0.006 uA | 0.032 uA | 0.97 uA |
+| Code change through power-down (project's own) | 0 | 0 | 0 | 0 | |
+| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.14 ms | 1.01 ms | 1.12 ms | 6.9 ms |
 | Model cutoff against transistors | at most 3% | | | | not built |
 | Controller bench, reset test and flow | | | | | not built |
 
-The phase margins and the step figures are the worst of their operating points. The noise at tt splits into the 32:1 output mirrors 5.97, A2 5.11, A1 4.81, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.27 uVrms (trim bench, tt). The CCII- block bench gives I_X of 11.2, 10.8 and 11.5 nA, 32:1 ratios of 31.93 to 32.03, a P/N gain mismatch e of -0.09 to +0.23% and a mirror pole of 2.9, 3.3 and 2.4 kHz (tt, ss_cold, ff_hot).
+The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). The noise at tt splits into the 32:1 output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, tt).
+
+The CCII- block bench gives I_X of 9.91, 9.75 and 10.06 nA, 32:1 ratios of 31.91 to 32.02, a P/N gain mismatch e of -0.06 to +0.20% and a mirror pole of 2.58, 2.92 and 2.12 kHz (tt, ss_cold, ff_hot). The drawn core is 215.8 um by 254.7 um (54,983 um2, doc/ccii_core_layout.png) and passes DRC, LVS and its ratio row in signoff/bril_ccii_core.toml.
+
+Outside CI, `make crossings` ran every bench at the crossings of the specification's ranges (doc/crossings.md). At the 16 combinations of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C, the codes lie between 3 and 27, the trimmed cutoff between 99.4 and 104.2 Hz, the filter loop keeps 60.2 degrees or more and the CCII- loop 60.0 or more. The tightest row there is the X excursion at ff with wcs passives, 3.6 V and 70 C, 49.2 mV against 50. `make records` ran the mismatch records (doc/mismatch.md): the cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples, the noise at tt 8.31 to 8.72 uVrms over 10 samples, and THD at ss_cold -64.9 to -60.4 dB over 5 samples.
+
+CI took 24 minutes on 8 cores, and its bench run times add up to 162 core-minutes. The longest items are the powerdown bench (up to 19 minutes a corner while sharing the machine), the 23 trim runs and the stability bench with its planted fault.
+
+Known limits: during power-up A1's output pair carries up to 2.7 mA for some tens of microseconds while its folding sinks' bias settles, and the corner spread of the mirror-pole shift is not narrowed (doc/design_notes.md).
 
 The items still open are listed in `signoff/pending`, which CI prints. Until they are built the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
