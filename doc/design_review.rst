@@ -106,7 +106,7 @@ The landed design was reviewed against the specification over its whole range: t
      - The noise at tt was 9.77 uVrms against 10, with the op-amps' folding sinks as large as their input pairs and I_X set by small devices (sigma about 7%).
      - moderate
      - Degenerated folding sinks, A1's tail at 8 ib, and three times the W and L of the translinear devices that set I_X.
-     - trim bench (vn_uv with its breakdown), 10 noise samples at tt (`make records`)
+     - trim bench (vn_uv with its breakdown: 8.56 uVrms at tt with the extracted core, 8.55 with the schematic core), 10 noise samples at tt (`make records`)
    * - L4
      - rshunt=1e12 drew about 3 nA out of X through the resistor arrays and moved the offset by 3 mV and I_X by 1 nA.
      - moderate

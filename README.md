@@ -65,7 +65,7 @@ The figures come from the CI run of 2026-12-24 (`.ci/run` on a clean clone, whic
 | Model cutoff against transistors | at most 3% | | | | not built |
 | Controller bench, reset test and flow | | | | | not built |
 
-The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). The noise at tt splits into the 32:1 output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, tt).
+The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). With the schematic core instead of the extracted one the noise at tt is 8.55 uVrms and the cutoff 99.44 Hz (`signoff sim signoff/bril.toml trim --corner tt --schematic`, 2026-12-24). The noise at tt splits into the 32:1 output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, tt).
 
 The CCII- block bench gives I_X of 9.91, 9.75 and 10.06 nA, 32:1 ratios of 31.91 to 32.02, a P/N gain mismatch e of -0.06 to +0.20% and a mirror pole of 2.58, 2.92 and 2.12 kHz (tt, ss_cold, ff_hot). The drawn core is 215.8 um by 254.7 um (54,983 um2, doc/ccii_core_layout.png) and passes DRC, LVS and its ratio row in signoff/bril_ccii_core.toml.
 
