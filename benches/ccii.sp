@@ -5,9 +5,9 @@ CCII- block: X pair current, 32:1 ratios, P/N gain mismatch and mirror pole
 * and MP3 and I_Z in MP4, so I_X = I(vdd_core) / (3 + 1/32).
 
 .param code=14
-* This deck converges without the shunt that the whole IP needs. The shunt's
-* picoamps from the core's internal nodes would count in I(vdd_core), so it is
-* raised here.
+* With the extracted core this deck converges without the shunt that the whole
+* IP needs, since its forced points come from DC sweeps. The shunt's picoamps
+* from the core's internal nodes would count in I(vdd_core), so it is raised here.
 .option rshunt=1e15
 .include benches/supply.inc
 .include benches/code.inc
