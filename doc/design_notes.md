@@ -84,6 +84,7 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - What stays: the shunt of 1e12, for the operating points. Two figures were not settled by the check. With 1e15 the stability bench's quiescent operating point converged into a wrong state (out 1.3 V below mid-supply), so the quiescent margins were compared only through the two full-scale points. The noise moved by 0.026 uVrms against a tenth of a margin of 0.19 uVrms then. On the final circuit the noise at tt is 8.56 uVrms, so a tenth of its margin is 0.145 uVrms (trim bench, tt, `make records`). The ccii bench sets `rshunt=1e15` in its own deck, because there, with Z and the far ends held by sources, the shunt moved I_X from 10.16 to 10.44 nA (ccii bench, tt), more than a tenth of its margin. That deck converges without help.
 - The ccii bench's third operating point, with 100 nA drawn out of X, failed dynamic gmin, true gmin and source stepping at ss_cold with the deck's `rshunt=1e15`, and the bench printed a P ratio of 1.0 (ccii bench, ss_cold). The deck now takes both ratios from DC sweeps that start at the quiescent point, so each forced point starts from a converged one, and ss_cold gives 31.998 with tt unchanged.
 - The first `make crossings` stopped after its trim and stability runs, because a bench that prints several values of a figure prints them as a range (low..high), which the script could not read. It now reads ranges, and its short benches run in parallel, each in its own folder. The record says which benches it read from that first run's logs.
+- The 8 uVrms stretch row (8.56 uVrms at tt) was listed in signoff/pending, and the CI run failed with 'nothing fails under the pending row: remove the row', because a stretch row gates nothing (second CI run of 2026-12-24). The list holds only rows that fail, so the missed stretch rows are recorded in README's results and here instead.
 - ngspice's integrated noise summary gave 450 uV for single devices of A1 in a filter whose total is 9.8 uV, while each device's spectrum was right and the spectra added up to the total. The trim command integrates the device spectra itself and checks that they add up to the total spectrum at every frequency.
 - The class-AB loop of A2 starts slowly at 10 nA, and X and the output are still settling 100 us after calibration. The trim command therefore compares its two runs on vcm and the bias pin, which settle within the transient and move with mismatch.
 - The first phase margins of the stability bench took 180 degrees plus the loop phase at crossover as it came. A loop whose phase had wrapped past -180 degrees then read 332 degrees and passed; the planted compensation fault showed it (stability bench, tt). The margin is now folded into -180 to 180 degrees, and a loop of known margin (51.92 degrees) checks the measurement at every corner.
