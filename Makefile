@@ -8,7 +8,7 @@ CONFIG := signoff/bril.toml
 CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
 
-.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records
+.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records model-records
 
 all: rtl layout
 
@@ -69,3 +69,8 @@ crossings: rtl layout
 
 records: rtl layout
 	$(PYTHON) scripts/records.py
+
+# The model bench runs once at tt, and its parameters and .noise spectrum feed the records.
+model-records: rtl layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+	$(PYTHON) scripts/model_records.py build/model_tt/spec/model/tt

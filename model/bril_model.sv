@@ -171,15 +171,21 @@ module bril_model (
 
   // Flicker noise of density a/sqrt(f) is a bank of first-order low-passed white sources
   // half a decade apart, each of variance a^2 ln(10) times the decades per pole.
+  real memory[FLICKER_POLES];
+  real memory_step;
+
   function automatic real flicker(input real density, input int bank);
-    real sum, pole, memory, sigma;
+    real sum, sigma;
+    if (step != memory_step) begin
+      for (int pole_index = 0; pole_index < FLICKER_POLES; pole_index++)
+        memory[pole_index] = $exp(-2.0 * PI * LOWEST_POLE * 10.0 ** (DECADES_PER_POLE * pole_index) * step);
+      memory_step = step;
+    end
     sum = 0.0;
     sigma = density * $sqrt(DECADES_PER_POLE * $ln(10.0));
     for (int pole_index = 0; pole_index < FLICKER_POLES; pole_index++) begin
-      pole = LOWEST_POLE * 10.0 ** (DECADES_PER_POLE * pole_index);
-      memory = $exp(-2.0 * PI * pole * step);
-      flicker_bank[bank][pole_index] = memory * flicker_bank[bank][pole_index]
-          + $sqrt(1.0 - memory * memory) * sigma * gaussian();
+      flicker_bank[bank][pole_index] = memory[pole_index] * flicker_bank[bank][pole_index]
+          + $sqrt(1.0 - memory[pole_index] * memory[pole_index]) * sigma * gaussian();
       sum += flicker_bank[bank][pole_index];
     end
     return sum;
@@ -192,6 +198,7 @@ module bril_model (
   initial begin
     #0;
     state = 0.0;
+    memory_step = 0.0;
     for (int pole_index = 0; pole_index < FLICKER_POLES; pole_index++) begin
       flicker_bank[0][pole_index] = 0.0;
       flicker_bank[1][pole_index] = 0.0;

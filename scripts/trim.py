@@ -368,7 +368,7 @@ def held_body(corner):
     lines = ["set keepopinfo"]
     if corner:
         lines += ["noise v(out) Vsrc dec 20 0.5 10k 1", "print line onoise_total", "setplot op1", *probes,
-                  "setplot noise1", "print line all"]
+                  "setplot noise1", "print line all", "wrdata noise.txt onoise_spectrum"]
     lines += ["ac dec 50 0.5 10k"]
     if not corner:
         lines += ["setplot op1", *probes, "setplot ac1"]
@@ -383,7 +383,8 @@ def held_body(corner):
 
 def reference_body():
     return "\n".join(["noise v(out) Vsrc dec 20 0.5 10k", "let reference_total = onoise_total",
-                      "echo \"reference_total = $&reference_total\""])
+                      "echo \"reference_total = $&reference_total\"", "setplot noise1",
+                      "wrdata reference_noise.txt onoise_spectrum"])
 
 
 def logged(text, name):
