@@ -26,6 +26,19 @@ $(BUILD)/ctrl_order.vvp: tests/ctrl/ctrl_order_tb.sv rtl/bril_ctrl.sv
 ctrl-order: $(BUILD)/ctrl_order.vvp
 	$(VVP) -n $<
 
+# Self-checking bench and reset test. CTRL_SOURCES stands in for the RTL, for example
+# CTRL_SOURCES="NETLIST $(CELL_MODELS)" for a netlist of bril_ctrl.
+CTRL_SOURCES ?= rtl/bril_ctrl.sv
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+               $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+
+.PHONY: ctrl
+ctrl:
+	mkdir -p build/ctrl
+	set -o pipefail; CTRL_SOURCES="$(CTRL_SOURCES)" bash tests/ctrl/run.sh build/ctrl | tee build/ctrl/figures.txt
+	grep -qx 'failures = 0' build/ctrl/figures.txt
+	grep -qx 'unknown_outputs = 0' build/ctrl/figures.txt
+
 # CCII- CORE LAYOUT
 # The kit's PCells (SG13_dev) load only inside KLayout, so the layout script runs in klayout -zz.
 layout: $(CORE_GDS)
