@@ -54,6 +54,7 @@ module bril_ctrl (
 
   bril_ctrl_gate clock_gate (
       .clk   (clk),
+      .rst_n (rst_n),
       .enable(gate_enable),
       .gclk  (gclk)
   );
@@ -137,14 +138,19 @@ endmodule
 
 module bril_ctrl_gate (
     input  logic clk,
+    input  logic rst_n,
     input  logic enable,
     output logic gclk
 );
 
   logic enable_latched;
 
+  // Transparent in reset too, where enable is low, so that gclk is known with the
+  // clock held high since power-up. A latch cleared by reset would hold gclk still,
+  // and the co-simulation, whose rst_n is low from time zero with no edge, resets
+  // the sequence only on a gated edge.
   always_latch
-    if (!clk) enable_latched = enable;
+    if (!clk || !rst_n) enable_latched = enable;
 
   assign gclk = clk & enable_latched;
 
