@@ -66,6 +66,10 @@ module bril_ctrl (
   // SEQUENCE
   // chg_start always falls while chg_stop is high, and chg_stop falls only
   // once chg_start is low, because the replica charges on start and not stop.
+  // The first gated edge that finds en low parks the sequence without waiting for
+  // the synchronizer, because cal_en has already turned the comparator off and a
+  // decision on that edge would read it. Like any asynchronous input, en falling
+  // within a setup time of the edge can leave that edge half taken.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       state         <= IDLE;
@@ -76,7 +80,7 @@ module bril_ctrl (
       chg_stop      <= 1'b0;
       dis           <= 1'b1;
       comparator_on <= 1'b0;
-    end else if (!en_sync[1] && state != FINISHED) begin
+    end else if ((!en || !en_sync[1]) && state != FINISHED) begin
       state         <= IDLE;
       count         <= '0;
       chg_start     <= 1'b0;
