@@ -54,6 +54,7 @@ module bril_ctrl (
 
   bril_ctrl_gate clock_gate (
       .clk   (clk),
+      .rst_n (rst_n),
       .enable(gate_enable),
       .gclk  (gclk)
   );
@@ -65,6 +66,10 @@ module bril_ctrl (
   // SEQUENCE
   // chg_start always falls while chg_stop is high, and chg_stop falls only
   // once chg_start is low, because the replica charges on start and not stop.
+  // The first gated edge that finds en low parks the sequence without waiting for
+  // the synchronizer, because cal_en has already turned the comparator off and a
+  // decision on that edge would read it. Like any asynchronous input, en falling
+  // within a setup time of the edge can leave that edge half taken.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       state         <= IDLE;
@@ -75,7 +80,7 @@ module bril_ctrl (
       chg_stop      <= 1'b0;
       dis           <= 1'b1;
       comparator_on <= 1'b0;
-    end else if (!en_sync[1] && state != FINISHED) begin
+    end else if ((!en || !en_sync[1]) && state != FINISHED) begin
       state         <= IDLE;
       count         <= '0;
       chg_start     <= 1'b0;
@@ -137,14 +142,19 @@ endmodule
 
 module bril_ctrl_gate (
     input  logic clk,
+    input  logic rst_n,
     input  logic enable,
     output logic gclk
 );
 
   logic enable_latched;
 
+  // Transparent in reset too, where enable is low, so that gclk is known with the
+  // clock held high since power-up. A latch cleared by reset would hold gclk still,
+  // and the co-simulation, whose rst_n is low from time zero with no edge, resets
+  // the sequence only on a gated edge.
   always_latch
-    if (!clk) enable_latched = enable;
+    if (!clk || !rst_n) enable_latched = enable;
 
   assign gclk = clk & enable_latched;
 
