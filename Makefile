@@ -8,7 +8,7 @@ CONFIG := signoff/bril.toml
 CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
 
-.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records model-records
+.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records model-records datasheet-plots
 
 all: rtl layout
 
@@ -83,7 +83,26 @@ crossings: rtl layout
 records: rtl layout
 	$(PYTHON) scripts/records.py
 
-# The model bench runs once at tt, and its parameters and .noise spectrum feed the records.
-model-records: rtl layout
-	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
-	$(PYTHON) scripts/model_records.py build/model_tt/spec/model/tt
+# DATASHEET RUNS
+# The trim and model benches run once at tt; the model records and the datasheet's
+# plots read their run folders.
+DATASHEET := build/datasheet
+TRIM_RUN := $(DATASHEET)/trim_tt/spec/trim/tt
+MODEL_RUN := $(DATASHEET)/model_tt/spec/model/tt
+PLOT_PYTHON := build/venv/bin/python
+
+$(TRIM_RUN)/noise.txt: | rtl layout
+	signoff sim $(CONFIG) trim --corner tt --samples 0 --out $(DATASHEET)/trim_tt
+
+$(MODEL_RUN)/model_params.txt: | rtl layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(DATASHEET)/model_tt
+
+model-records: $(MODEL_RUN)/model_params.txt
+	$(PYTHON) scripts/model_records.py $(MODEL_RUN)
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/venv
+	$@ -m pip install --quiet matplotlib numpy
+
+datasheet-plots: $(TRIM_RUN)/noise.txt $(MODEL_RUN)/model_params.txt $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(TRIM_RUN) $(MODEL_RUN)

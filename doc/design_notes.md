@@ -91,3 +91,14 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - In the trim command's held run, `unset keepopinfo` after the noise analysis crashed ngspice 45 (segmentation fault, trim bench, tt). The option is now left set.
 - ngspice's `print all` on the noise plots wrote a column table rather than one vector a line, so the noise figures could not be read (trim bench, tt). The command uses `print line all`.
 - KLU ran the whole IP's calibration transient about an eighth faster at tt (6.0 against 6.8 minutes, scratch run of the trim bench's deck), with the same code. In the trim bench, however, one mismatch sample of the calibration deck stopped with 'timestep too small' at 148 ns and another ran ten times longer than with the default solver (trim bench, tt, samples 1 and 2). The transient keeps the default solver.
+
+## Controller
+- The reset test found gclk unknown with the clock held high since power-up. The clock-gate latch had never been transparent, so gclk = clk & latch stayed X through reset. The latch is now transparent while rst_n is low as well, when its enable is low, which gives gclk low in reset. A latch cleared by reset was tried first, but the co-simulation holds rst_n low from time zero with no edge, and a cleared latch then gave the sequence no gated edge to reset on (controller reset test and a short co-simulation deck, which gave done at 82.5 us as before).
+- The self-checking bench found that the sequence ran on for the two synchronizer cycles after en fell, while cal_en had already turned the comparator off. A charge could start and a bit could be decided against the disabled comparator. With en falling in the hold of the last bit, calibration ended with done high and bit 0 cleared (code 20 instead of 21), and did not restart when en returned. The park condition now reads en itself as well as its synchronized copy, and the sequence with en high is unchanged. Like any asynchronous input, en falling within a setup time of a gated edge can leave that edge half taken. The next edge parks the sequence, so the case that remains is en falling within a setup window of the last decision, which can leave done high with a bit read from a comparator that was turning off.
+- An en pulse that no clock edge sees (shorter than a cycle, or while the clock is stopped) drops cal_en briefly and is otherwise not noticed, and a pulse that exactly one edge sees gives a one-cycle cal_en pulse before the restart. The bench does not test either case.
+
+## Model
+- The model takes every parameter from simulations of the blocks at its corner, in the model bench. Its filter tau is linear in the code, as the segments are (the fit misses the cutoff at codes 0, 16 and 31 by 0.10 to 0.14%), and so is its replica tau, taken from the time at which C_r reaches the divider's level in one long charge. The comparator adds the trip offset of a DC sweep and the delay of a 10 mV step.
+- The fast step of the first cut (2 V in 1 us at code 0) read a peak output slope of 7.6 V/ms, five times the linear response, because out rings for about 10 us while A2 brings X back (model bench, tt). The model's slew limit is now the mean slope over the 20 us after that ringing, 1.54 V/ms at tt. That is the largest sustained slope that the transistors showed at the largest X current inside the output range, and it did not limit any edge of the step bench.
+- The model's nonlinearity is static, fitted to the DC transfer. Its THD at 1.0 Vpp and 20 Hz is about -80 dB, where the transistors give -65 dB (doc/model_records.md), so the model is not a THD predictor.
+- The first planted fault for the model, a narrow and long discharge switch in the replica (w = 0.3 um, l = 10 um), moved the transistors' code from 14 to only 15 at tt, which the cutoff row could not tell from a good circuit (scratch run of the model bench). The planted fault is now the PMOS half of the replica's charge switch driven by chg instead of chgb, which gave code 31 for the transistors and 22 for the model, 14.7% apart (model bench, tt, on a patched copy).
