@@ -45,7 +45,7 @@ Xdut in out ibias clk rst_n en code4 code3 code2 code1 code0 done vdd vddd 0 bri
 * The record ends 8.5 ms after en rises, half a millisecond past the return
 * bound of 5 tau (8.0 ms), so a filter that has not returned reads 8.5 ms.
 * Steps of up to 25 us read the return within 0.01 ms of steps of up to 10 us
-* (1.130 against 1.138 ms at tt) in under half the time.
+* (1.130 against 1.138 ms at tt), with fewer steps to take.
 save v(out) v(done) v(en) v(vddd) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vddd)
 tran 1u 17m 0 25u
 let idd = -(i(vdd) + i(vddd))
