@@ -26,6 +26,13 @@ $(BUILD)/ctrl_order.vvp: tests/ctrl/ctrl_order_tb.sv rtl/bril_ctrl.sv
 ctrl-order: $(BUILD)/ctrl_order.vvp
 	$(VVP) -n $<
 
+# CONTROLLER LAYOUT
+# The stock flow with its timing and DRC, in build/flow. The routed netlist is
+# build/flow/bril_ctrl_final.v.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # CCII- CORE LAYOUT
 # The kit's PCells (SG13_dev) load only inside KLayout, so the layout script runs in klayout -zz.
 layout: $(CORE_GDS)

@@ -141,11 +141,21 @@ module bril_ctrl_gate (
     output logic gclk
 );
 
+`ifdef SYNTHESIS
+  // Synthesis takes the kit's clock-gate cell, whose Liberty carries the
+  // gating checks that a separate latch and AND gate would lack.
+  sg13g2_lgcp_1 gate (
+      .CLK (clk),
+      .GATE(enable),
+      .GCLK(gclk)
+  );
+`else
   logic enable_latched;
 
   always_latch
     if (!clk) enable_latched = enable;
 
   assign gclk = clk & enable_latched;
+`endif
 
 endmodule
