@@ -39,6 +39,13 @@ ctrl:
 	grep -qx 'failures = 0' build/ctrl/figures.txt
 	grep -qx 'unknown_outputs = 0' build/ctrl/figures.txt
 
+# CONTROLLER LAYOUT
+# The stock flow with its timing and DRC, in build/flow. The routed netlist is
+# build/flow/bril_ctrl_final.v.
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py
+
 # CCII- CORE LAYOUT
 # The kit's PCells (SG13_dev) load only inside KLayout, so the layout script runs in klayout -zz.
 layout: $(CORE_GDS)

@@ -147,6 +147,20 @@ module bril_ctrl_gate (
     output logic gclk
 );
 
+`ifdef SYNTHESIS
+  // Synthesis takes the kit's clock-gate cell, whose Liberty carries the
+  // gating checks that a separate latch and AND gate would lack. Its clock is
+  // held low in reset, so that its latch takes the low enable as the model's does.
+  logic cell_clock;
+
+  assign cell_clock = clk & rst_n;
+
+  sg13g2_lgcp_1 gate (
+      .CLK (cell_clock),
+      .GATE(enable),
+      .GCLK(gclk)
+  );
+`else
   logic enable_latched;
 
   // Transparent in reset too, where enable is low, so that gclk is known with the
@@ -157,5 +171,6 @@ module bril_ctrl_gate (
     if (!clk || !rst_n) enable_latched = enable;
 
   assign gclk = clk & enable_latched;
+`endif
 
 endmodule
