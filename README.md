@@ -16,7 +16,7 @@ Its output noise lies below the sqrt(2kT/C) floor of a plain active-RC filter wi
   replica segment + C_r 16 pF -> comparator -> SAR controller -> code[4:0]
 ```
 
-H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The cutoff is trimmed by a ninth resistor segment that charges a 16 pF replica capacitor for exactly four clock cycles. A comparator tests it against 0.621 vdd, and a successive-approximation controller sets the code of all nine segments.
+H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the electrical characteristics over the corners, the calibration sequence, the modes, the noise and frequency response, the layout and the use of the real-number model. The cutoff is trimmed by a ninth resistor segment that charges a 16 pF replica capacitor for exactly four clock cycles. A comparator tests it against 0.621 vdd, and a successive-approximation controller sets the code of all nine segments.
 
 ## Ports
 
@@ -62,8 +62,13 @@ The figures come from the CI run of 2026-12-24 (`.ci/run` on a clean clone, whic
 | Supply current with en low (project's own) | at most 1 uA | 0.007 uA | 0.006 uA | 0.032 uA | 0.97 uA |
 | Code change through power-down (project's own) | 0 | 0 | 0 | 0 | |
 | Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.14 ms | 1.01 ms | 1.12 ms | 6.9 ms |
-| Model cutoff against transistors | at most 3% | | | | not built |
-| Controller bench, reset test and flow | | | | | not built |
+| Model cutoff against the transistors | at most 3% | 0.011% | 0.058% | 0.044% | 2.94% |
+| Model noise against .noise, 1 Hz to 10 kHz (project's own) | at most 10% | 2.4% | 2.4% | 2.4% | 7.6% |
+| Model step slope against the transistors (project's own) | at most 5% | 0.68% | 0.66% | 0.87% | 4.1% |
+| Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | |
+| Routed controller: worst slack, slow and fast Liberty with 5% derate | at least 0 ns | 0.274 ns slow, 0.116 ns fast | | | 0.116 ns |
+| Routed controller: routing and DRC violations | 0 | 0 | | | |
+| Routed controller netlist in the bench and the reset test (project's own) | 0, 0 | 0, 0 | | | |
 
 The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). With the schematic core instead of the extracted one the noise at tt is 8.55 uVrms and the cutoff 99.44 Hz (`signoff sim signoff/bril.toml trim --corner tt --schematic`, 2026-12-24). The noise at tt splits into the 32:1 output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, tt).
 
@@ -89,6 +94,10 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | `make rules` | Measures the latch-up tie distance and the wide-metal spacing on the drawn core |
 | `make crossings` | Runs trim and stability at the 16 crossings of the specification's ranges and the other benches at four of them, once, outside CI, and writes doc/crossings.md (about an hour on 8 cores) |
 | `make records` | Runs the mismatch records that are too long for CI (cutoff at ss_cold and ff_hot, noise at tt, THD at ss_cold) and writes doc/mismatch.md |
+| `make ctrl` | The controller's self-checking bench and reset test in Icarus; `CTRL_SOURCES='NETLIST $(CELL_MODELS)'` runs them on a netlist |
+| `make flow` | Takes bril_ctrl through the kit's stock OpenROAD flow into build/flow, with timing at the slow and fast corners, DRC, and the benches on the routed netlist (about 3 minutes) |
+| `make model-records` | Runs the model bench at tt, then the model's THD against amplitude and frequency and a 1 s noise record, and writes doc/model_records.md |
+| `make datasheet-plots` | Runs the trim and model benches at tt and draws the datasheet's plots into doc/ (matplotlib in a virtual environment under build/) |
 
 ## Layout of the repository
 
@@ -97,8 +106,10 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | cells/ | one SPICE subcircuit a block; bril_filter, bril_cal and bril are the levels above the leaves; gen_rseg.py and gen_ccii_core.py write the two generated cells |
 | layout/ | ccii_core.py, the KLayout script that draws bril_ccii_core from the kit's PCells |
 | rtl/ | bril_ctrl.sv, the SAR controller with its clock gate |
-| benches/ | ngspice decks of the sign-off benches and of the measurement checks |
-| scripts/ | the trim command, the rule checks of the drawn core, the crossings and mismatch records, the layout plot and the bench timer |
+| model/ | bril_model.sv, the real-number model around bril_ctrl |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for bril_ctrl |
+| benches/ | ngspice decks of the sign-off benches and of the measurement checks, and the model's testbench |
+| scripts/ | the trim and model commands, the rule checks of the drawn core, the crossings, mismatch and model records, the datasheet's plots and table, the area estimate, the layout plot and the bench timer |
 | signoff/ | the two sign-off configurations, the specification's locked limits and the open items |
-| tests/ | unit tests of the scripts, the controller's order test and the planted faults |
-| doc/ | design notes, the design review, the crossings and mismatch records and the layout plot |
+| tests/ | unit tests of the scripts, the controller's benches (tests/ctrl), their inputs (tests/cases) and the planted faults |
+| doc/ | the datasheet and its plots, design notes, the design review, and the crossings, mismatch and model records |
