@@ -1,0 +1,138 @@
+# BRIL datasheet
+
+BRIL is a first-order 100 Hz low-pass filter for the ECG channel of a wearable monitor, in IHP SG13G2 with the 3.3 V sg13_hv MOS devices. It is inverting, with unity passband gain about mid-supply, and it trims its own cutoff against an on-chip replica after reset. A class-AB CCII- divides the current of the 50 pF integrating capacitor by 32, so the capacitor acts as 1.6 nF. The output noise is therefore 4 dB below that of a plain active-RC filter with the same 50 pF, and below the sqrt(2kT/C) floor of such a filter (12.9 uVrms at 27 C).
+
+```
+                   Rin: 4 segments                    C = 50 pF
+  in --[10 kOhm source]--/\/\/--+ X               +-----||------+
+                                |                 | S           |
+                          +-----+-----+     +-----+----+        |
+                          |  CCII-    | Z   |   A1     |        |
+                   vcm ---+ Y  (A2 +  +-----+ -        +--------+---- out
+                          | 32:1 core)|     | + (vcm)  |        |
+                          +-----------+     +----------+   20 pF || 1 MOhm
+                                |
+  out --/\/\/--------------------+
+       Rf: 4 segments
+
+  vdd --/\/\/-- C_r 16 pF --> comparator <-- 0.613 vdd divider
+       1 segment          |
+                          +--> cmp --> bril_ctrl (SAR, clock gate) --> code[4:0] to all nine segments, done
+```
+
+The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of four segments, so the cutoff is 100 Hz at R = 995 kOhm. Each segment is 42 + code units of rppd. The calibration charges C_r through a ninth segment for exactly four clock cycles and compares it with 0.613 vdd, so the supply cancels. The successive-approximation controller keeps a bit while the replica is still short.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | controller and level shifters |
+| vss | supply | 0 V | ground |
+| in | input | vdd/2 +- 1 V | signal from a source of 10 kOhm or less |
+| out | output | vdd/2 +- 1 V | filter output for 20 pF in parallel with 1 MOhm |
+| ibias | input | 0.61 V above vss at tt | 1 uA into the pin |
+| clk | input | 0 to vddd, threshold vddd/2 | 1 MHz calibration clock |
+| rst_n | input | 0 to vddd | active-low reset; calibration starts when it rises |
+| en | input | 0 to vddd | enable; low powers the analog part down |
+| code[4:0] | output | 0 to vddd | trim code, 14 in reset |
+| done | output | 0 to vddd | calibration finished |
+
+## Electrical characteristics
+
+Conditions: vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, 0 to 70 C, ibias 1 uA, source 10 kOhm, load 20 pF in parallel with 1 MOhm. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, resistors and capacitors at their worst-case sheet values) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives). Every figure is a simulation.
+
+<!-- electrical characteristics: written by scripts/datasheet_table.py -->
+<!-- end of electrical characteristics -->
+
+Outside CI, `make crossings` ran the benches at the 16 crossings of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C (doc/crossings.md). There the codes lie between 3 and 27 and the trimmed cutoff between 99.4 and 104.2 Hz. `make records` ran longer mismatch records (doc/mismatch.md), in which the trimmed cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples.
+
+## Calibration
+
+Calibration runs once after rst_n rises with en high, and takes 80 clock cycles at 1 MHz (trim bench at all three corners).
+
+| Phase | Cycles | What happens |
+|---|---|---|
+| settle | 34 | en passes its two-stage synchronizer, then bias and comparator settle for 32 cycles with the comparator and divider on (cal_en high) |
+| each of 5 bits, bit 4 first | 9 | 3 cycles of C_r discharge, exactly 4 cycles of charge from chg_start rising to chg_stop rising, 2 cycles of hold, then the decision |
+| end | 1 | on the last decision the clock gate closes and the comparator, divider and replica turn off; done rises one cycle later, once the gated clock has stopped low |
+
+The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short, so the result truncates toward a longer tau and the threshold is set half an LSB and the mirror-pole shift away from the ideal. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner).
+
+![Calibration trace](calibration_trace.png)
+
+The trace comes from the model bench's calibration transient of bril_cal with the co-simulated controller at tt (run of 2026-12-24 in build/datasheet/model_tt, `make datasheet-plots`). C_r charges once for each bit, and the code settles at 14.
+
+## Modes
+
+| Condition | Behaviour |
+|---|---|
+| power-up | supplies ramp with rst_n low; the analog part starts from the 1 uA bias; code is 14 and done is low |
+| rst_n low | code goes to 14 and done to 0; the gated clock is held low |
+| rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done one cycle after the last decision |
+| en low | bias and vcm off, supply current 0.007 uA at tt and 0.032 uA at ff_hot; code and done are kept and the clock gate closes |
+| en low during calibration | calibration stops at the next clock edge; it restarts from the first bit when en returns |
+| en returning after done | the code is held, and out returns within 10 mV of its level in 1.14 ms at most |
+| after done | code held, clock gated, comparator, divider and replica off, C_r discharged |
+
+## Noise
+
+![Noise spectrum](noise_spectrum.png)
+
+Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). The plain filter's total, 13.6 uVrms, lies just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. At tt the noise splits into the output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, CI run of 2026-12-24). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
+
+## Frequency response
+
+![Frequency response](frequency_response.png)
+
+Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_filter in the model bench at tt (run of 2026-12-24 in build/datasheet/model_tt). One code moves the cutoff by 2.6% at code 0 and by 1.4% at code 31. The range of 75.6 to 135.6 Hz at tt covers the spread of the untrimmed cutoff over process, supply and temperature.
+
+## Layout and area
+
+![CCII- core layout](ccii_core_layout.png)
+
+The CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies) is drawn by layout/ccii_core.py from the kit's PCells. It is 215.8 um by 254.7 um (54,983 um2) and is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, CI run of 2026-12-24). The other blocks are not drawn yet.
+
+The area of the whole IP is estimated from its netlists by scripts/area.py, which adds the footprint of every device (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales the sum by the ratio of the drawn core's area to its own device footprints.
+
+| Block | Device footprints (um2) |
+|---|---|
+| bril_filter (A1, A2, the CCII- core, Rin, Rf, C, bias) | 167,470 |
+| bril_cal (replica, comparator, level shifters, controller not included) | 17,240 |
+| bril_vcm | 30,882 |
+| bril_ccii_core, within bril_filter | 34,627 |
+| whole IP | 215,592 |
+
+The drawn core packs at 1.59 times its device footprints, which gives about 0.34 mm2 for the whole IP, not counting the controller. The controller takes FLOW_AREA of standard cells (flow bench). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
+
+## Integration
+
+- Supplies: vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, both referred to vss. Hold rst_n low until both supplies and ibias are up; the benches ramp them in 10 us and release rst_n 2 us later.
+- Bias: 1 uA into ibias from the chip's reference. With en low the current may keep flowing, and the pin then draws it into vss.
+- Clock: 1 MHz at vddd levels, needed only from the release of rst_n until done (80 cycles). A faster clock shortens the charge window and moves the code, so the frequency must stay at 1 MHz within the cutoff budget (1% of clock period is about 1% of cutoff).
+- Reset and enable: rst_n is asynchronous and starts a calibration when it rises with en high. en may fall at any time. After done the code is kept through any number of power-downs, and a new calibration needs rst_n.
+- Signal: the input source must lie at vdd/2 (the filter's own vcm) within the output range, because the filter is inverting about vcm. Load out with at most 20 pF and no less than 1 MOhm.
+- Logic levels: code and done come from the vddd domain and are static after done.
+
+## Model
+
+model/bril_model.sv is a real-number model of BRIL in SystemVerilog that Icarus Verilog runs. It holds the first-order filter with tau linear in the code, the replica with its tau per code, the comparator's threshold, offset and delay, the slew limit of the class-AB path, a static output nonlinearity, and white and 1/f output noise from seeded generators, and it instantiates the real rtl/bril_ctrl.sv. The model bench (`signoff sim signoff/bril.toml model --corner CORNER`) fits every parameter to transistor simulations of the blocks at that corner and writes them to model_params.txt in its run folder. At tt, ss_cold and ff_hot the model calibrated to the same code as the transistors, with cutoffs 0.011%, 0.058% and 0.044% apart, noise within 2.4% and the step slope within 0.9% (model bench runs of 2026-12-24).
+
+To use it in a chip's top level:
+
+```
+iverilog -g2012 -o top.vvp model/bril_model.sv rtl/bril_ctrl.sv top_tb.sv
+vvp -n top.vvp +bril_params=model_params.txt +bril_seed=3
+```
+
+| Plusarg | Meaning |
+|---|---|
+| +bril_params=FILE | parameter file written by the model bench; all 18 names must be present once, and anything else stops the run |
+| +bril_seed=N | seed of the noise generators, so that a run repeats |
+| +bril_quiet | no output noise |
+
+The ports are `real in`, `real out` (volts about vss), and clk, rst_n, en, code[4:0] and done as logic. The filter updates every step_s of the parameter file (10 us); a testbench may set `dut.step` for a finer record. The model keeps out where it was while en is low, and its nonlinearity is static, so it reads about -80 dB THD at 1.0 Vpp and 20 Hz, where the transistors read -65 dB (doc/model_records.md). Use it for calibration, cutoff, noise and slew, not for distortion.
+
+## Controller
+
+bril_ctrl (rtl/bril_ctrl.sv) is a 5-bit successive-approximation controller with a latch clock gate, which the kit's sg13g2_lgcp_1 replaces in synthesis. Its self-checking testbench (tests/ctrl/) runs it inside the model through every target code with the replica on each side of the threshold, en falling at every phase, reset during calibration and clock stops, and a reset test checks that no output is ever unknown. The kit's OpenROAD flow takes it to a routed layout at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (flow bench). FLOW_SUMMARY
