@@ -71,11 +71,16 @@ trim: rtl
 
 # SIGN-OFF
 # Every bench at every corner and sample of both configurations, then the open
-# items and each bench's run time.
+# items and each bench's run time. The two configurations write to folders of
+# their own, so the drawn core's runs alongside the whole IP's, and each log is
+# printed once both have ended.
 signoff: rtl layout rules
 	mkdir -p build
-	set -o pipefail; signoff run $(CORE_CONFIG) | tee build/signoff_core.log
-	set -o pipefail; signoff run $(CONFIG) | tee build/signoff.log
+	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
+	wait $$core || status=1; \
+	cat build/signoff_core.log build/signoff.log; \
+	exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@$(PYTHON) scripts/bench_times.py build/signoff/bril_ccii_core build/signoff/bril

@@ -11,7 +11,9 @@ def run_seconds(folder):
     log = next((folder / name for name in LOGS if (folder / name).exists()), None)
     if log is None:
         raise ValueError(f"{folder} holds no run log")
-    inputs = [path.stat().st_mtime for path in folder.iterdir() if path.is_file() and path.name not in LOGS]
+    # A link (the co-simulated controller) keeps the time of its target, which was built before the run.
+    inputs = [path.lstat().st_mtime for path in folder.iterdir()
+              if path.is_file() and not path.is_symlink() and path.name not in LOGS]
     if not inputs:
         raise ValueError(f"{folder} holds no deck")
     return max(0.0, log.stat().st_mtime - min(inputs))
@@ -30,6 +32,9 @@ def bench_times(root):
     """For each bench: its number of runs, their total and their longest, in seconds."""
     times = {}
     folders = sorted({log.parent for name in LOGS for log in root.rglob(name)})
+    # A fault's own log spans the runs of the patched copy below it, which are counted
+    # themselves, so a folder that holds other runs is no run.
+    folders = [folder for folder in folders if not any(other != folder and folder in other.parents for other in folders)]
     for folder in folders:
         bench = bench_name(root, folder)
         seconds = run_seconds(folder)

@@ -14,9 +14,9 @@ CLOCK_PERIOD = 1e-6
 CHARGE_CYCLES = 4
 RESET_RELEASE = 5e-6
 CALIBRATION_END = 100e-6
-FIT_CODES = (0, 16, 31)
+FIT_CODES = (0, 31)  # the calibrated code is held out of the fit
 REPLICA_CODES = (0, 14, 31)
-DC_SWEEP = (-1.0, 1.0, 0.25)  # V about mid-supply
+DC_SWEEP = (-1.0, 1.0, 0.5)  # V about mid-supply
 COMPARATOR_SPAN = 0.03  # V each side of the threshold
 COMPARATOR_STEP = 4.001e-6  # s, middle of the 10 mV input step
 
@@ -26,7 +26,7 @@ COMPARATOR_STEP = 4.001e-6  # s, middle of the 10 mV input step
 # over the 20 us after that.
 STEP_EDGE_START = 10e-6
 SLOW_EDGE, SLOW_END, SLOW_GRID = 100e-6, 116e-6, 0.25e-6
-FAST_EDGE, FAST_END, FAST_GRID = 1e-6, 41e-6, 0.1e-6
+FAST_EDGE, FAST_END, FAST_GRID = 1e-6, 41e-6, 0.2e-6
 FAST_WINDOW = (21e-6, 41e-6)
 
 # Model runs
@@ -83,6 +83,13 @@ def tau_law(codes, cutoffs):
     tau0, slope = linear_fit(codes, taus)
     residual = max(abs((tau0 + slope * code) / tau - 1) for code, tau in zip(codes, taus)) * 100
     return tau0, slope, residual
+
+
+def law_miss(tau0, slope, code, cutoff):
+    """Miss of the tau law at a code, against the cutoff measured there, in %."""
+    if cutoff <= 0:
+        raise MeasurementError("the cutoff at the held-out code is not positive")
+    return abs((tau0 + slope * code) * 2 * math.pi * cutoff - 1) * 100
 
 
 def replica_law(codes, crossings, ratio):
@@ -199,7 +206,7 @@ def error_pct(model, reference):
 def filter_deck(header, netlist, levels, code):
     """Cutoff per code, then at the transistors' code the DC transfer, noise and the slow step, then the fast step at code 0."""
     analyses = []
-    for fit_code in (*FIT_CODES, code):
+    for fit_code in sorted({*FIT_CODES, code}):
         analyses += [f"alterparam code = {fit_code}", "reset", "ac dec 50 1 1k", "let gain_db = db(v(out))",
                      f"wrdata ac_code{fit_code}.txt gain_db", "destroy all"]
     low, high, step = DC_SWEEP
@@ -353,10 +360,11 @@ def measure(environment):
     levels = trim.level_text(root, ("cells/bril_filter.spice",))
     trim.run_ngspice(folder, "filter", filter_deck(header, netlist, levels, code))
     cutoffs = {}
-    for fit_code in (*FIT_CODES, code):
+    for fit_code in sorted({*FIT_CODES, code}):
         response = trim.read_table(folder / f"ac_code{fit_code}.txt")
         cutoffs[fit_code] = trim.cutoff(response["frequency"], response["gain_db"])
-    tau0, tau_slope, law_residual = tau_law(list(FIT_CODES), [cutoffs[fit_code] for fit_code in FIT_CODES])
+    tau0, tau_slope, _ = tau_law(list(FIT_CODES), [cutoffs[fit_code] for fit_code in FIT_CODES])
+    law_residual = law_miss(tau0, tau_slope, code, cutoffs[code])
     transfer = trim.read_table(folder / "dc.txt")
     static = transfer_fit(transfer[next(iter(transfer))], transfer["out_v"])
     noise = trim.read_table(folder / "noise.txt")

@@ -56,6 +56,29 @@ def test_fault_runs_count_as_benches_of_their_own(tmp_path):
     assert times["faults/ccii_compensation/stability"] == (1, pytest.approx(30), pytest.approx(30))
 
 
+def test_a_link_to_an_older_file_does_not_start_the_run(tmp_path):
+    make_run(tmp_path / "powerdown" / "tt", 1000, 1300)
+    target = tmp_path / "bril_ctrl.vvp"
+    target.write_text("binary")
+    os.utime(target, (100, 100))
+    (tmp_path / "powerdown" / "tt" / "cosim1").symlink_to(target)
+    assert bench_times.bench_times(tmp_path)["powerdown"] == (1, pytest.approx(300), pytest.approx(300))
+
+
+def test_a_fault_log_over_its_own_runs_is_not_counted_again(tmp_path):
+    make_run(tmp_path / "faults" / "replica_switch_gate", 1000, 1300)
+    make_run(tmp_path / "faults" / "replica_switch_gate" / "run" / "spec" / "model" / "tt", 1000, 1200, "command.log")
+    make_run(tmp_path / "faults" / "replica_switch_gate" / "run" / "spec" / "model" / "ff_hot", 1000, 1250, "command.log")
+    times = bench_times.bench_times(tmp_path)
+    assert list(times) == ["faults/replica_switch_gate/run/model"]
+    assert times["faults/replica_switch_gate/run/model"] == (2, pytest.approx(450), pytest.approx(250))
+
+
+def test_a_fault_without_runs_of_its_own_is_counted(tmp_path):
+    make_run(tmp_path / "faults" / "ccii_layout_drain", 1000, 1007)
+    assert bench_times.bench_times(tmp_path)["faults"] == (1, pytest.approx(7), pytest.approx(7))
+
+
 def test_the_sum_is_printed_in_core_minutes(tmp_path, capsys):
     make_run(tmp_path / "spec" / "trim" / "tt", 1000, 1120, "command.log")
     make_run(tmp_path / "spec" / "thd" / "tt", 1000, 1060)

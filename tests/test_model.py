@@ -31,6 +31,15 @@ def test_tau_law_reports_a_bent_law():
     assert model.tau_law(codes, cutoffs)[2] > 5
 
 
+def test_law_miss_at_a_held_out_code():
+    tau0, slope = 1.2e-3, 30e-6
+    cutoff = 1 / (2 * math.pi * (tau0 + slope * 14))
+    assert model.law_miss(tau0, slope, 14, cutoff) == pytest.approx(0.0, abs=1e-9)
+    assert model.law_miss(tau0, slope, 14, cutoff * 1.02) == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model.law_miss(tau0, slope, 14, 0.0)
+
+
 def test_tau_law_refuses_a_missing_cutoff():
     with pytest.raises(MeasurementError):
         model.tau_law([0, 16, 31], [130.0, 0.0, 80.0])

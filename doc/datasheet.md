@@ -43,6 +43,32 @@ The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of fou
 Conditions: vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, 0 to 70 C, ibias 1 uA, source 10 kOhm, load 20 pF in parallel with 1 MOhm. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, resistors and capacitors at their worst-case sheet values) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives). Every figure is a simulation.
 
 <!-- electrical characteristics: written by scripts/datasheet_table.py -->
+Figures of the CI run of 2026-12-24 on commit bc1e78c (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with the drawn CCII- core extracted, and the model rows compare the real-number model with those.
+
+| Characteristic | Limit | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Cutoff after trim | 94 to 106 Hz | 99.75 | 99.75 | 102.06 | Hz |
+| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.97 |  | 103.73 | Hz |
+| Clock cycles from reset release to done | 200 at most | 80 | 80 | 80 |  |
+| Transitions after done | 0 | 0 | 0 | 0 |  |
+| Output noise, 0.5 Hz to 10 kHz | 10 at tt, 13 uVrms | 7.80 | 8.56 | 9.61 | uVrms |
+| Noise advantage over a plain active-RC filter, at tt | 2.2 dB at least | 4.03 | 4.03 | 4.03 | dB |
+| THD at 1.0 Vpp, 20 Hz | -50 dB at most | -65.9 | -64.8 | -60.8 | dB |
+| Output offset, mean +- 3 sigma of 30 samples at tt | +-20 mV | -2.33 |  | 0.38 | mV |
+| Phase margin, filter loop, at out = vdd/2 and vdd/2 +- 1 V | 55 deg at least | 61.0 | 71.7 | 83.6 | deg |
+| Phase margin, CCII- loop, at 0 and +-1.2 uA into X | 55 deg at least | 63.9 | 67.2 | 83.9 | deg |
+| X excursion on 1 V steps | 50 mV at most | 38.6 | 40.2 | 44.7 | mV |
+| Peak output slope times tau on 1 V steps | 0.9 at least | 0.908 | 0.925 | 0.958 |  |
+| Supply current after calibration, at tt | 160 uA at most | 64.9 | 64.9 | 64.9 | uA |
+| Supply current with en low | 1 uA at most | 0.006 | 0.007 | 0.031 | uA |
+| Return of out within 10 mV after en rises | 8 ms at most | 1.00 | 1.13 | 1.13 | ms |
+| X pair quiescent current | 7.5 to 12.5 nA | 9.75 | 9.91 | 10.06 | nA |
+| 32:1 ratio, N path, at 100 nA | 31.68 to 32.32 | 31.91 | 31.99 | 32.02 |  |
+| 32:1 ratio, P path, at 100 nA | 31.68 to 32.32 | 31.98 | 31.99 | 32.00 |  |
+| Mirror pole | 2 kHz at least | 2.12 | 2.58 | 2.92 | kHz |
+| Model cutoff against the transistors | 3% at most | 0.011 | 0.011 | 0.058 | % |
+| Model noise against .noise | 10% at most | 2.3 | 2.4 | 2.4 | % |
+| Model step slope against the transistors | 5% at most | 0.66 | 0.68 | 0.87 | % |
 <!-- end of electrical characteristics -->
 
 Outside CI, `make crossings` ran the benches at the 16 crossings of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C (doc/crossings.md). There the codes lie between 3 and 27 and the trimmed cutoff between 99.4 and 104.2 Hz. `make records` ran longer mismatch records (doc/mismatch.md), in which the trimmed cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples.
@@ -57,7 +83,7 @@ Calibration runs once after rst_n rises with en high, and takes 80 clock cycles 
 | each of 5 bits, bit 4 first | 9 | 3 cycles of C_r discharge, exactly 4 cycles of charge from chg_start rising to chg_stop rising, 2 cycles of hold, then the decision |
 | end | 1 | on the last decision the clock gate closes and the comparator, divider and replica turn off; done rises one cycle later, once the gated clock has stopped low |
 
-The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short, so the result truncates toward a longer tau and the threshold is set half an LSB and the mirror-pole shift away from the ideal. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner).
+The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short. The result therefore truncates toward a shorter tau, so the threshold sits half an LSB and the nominal mirror-pole shift away from the ideal replica to centre the trimmed cutoff. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner).
 
 ![Calibration trace](calibration_trace.png)
 
@@ -85,7 +111,7 @@ Output noise density and its integral from 0.5 Hz, for BRIL and for the plain ac
 
 ![Frequency response](frequency_response.png)
 
-Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_filter in the model bench at tt (run of 2026-12-24 in build/datasheet/model_tt). One code moves the cutoff by 2.6% at code 0 and by 1.4% at code 31. The range of 75.6 to 135.6 Hz at tt covers the spread of the untrimmed cutoff over process, supply and temperature.
+Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_filter in the model bench at tt (run of 2026-12-24 in build/datasheet/model_tt). One code moves the cutoff by 2.6% at code 0 and by 1.4% at code 31. At the 16 crossings of the specification's ranges the calibration chose codes 3 to 27 (doc/crossings.md), inside the range of 0 to 31.
 
 ## Layout and area
 
@@ -103,7 +129,7 @@ The area of the whole IP is estimated from its netlists by scripts/area.py, whic
 | bril_ccii_core, within bril_filter | 34,627 |
 | whole IP | 215,592 |
 
-The drawn core packs at 1.59 times its device footprints, which gives about 0.34 mm2 for the whole IP, not counting the controller. The controller takes FLOW_AREA of standard cells (flow bench). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
+The drawn core packs at 1.59 times its device footprints, which gives about 0.34 mm2 for the whole IP, not counting the controller. The controller adds 184 standard cells, 2,752 um2 in a core of 8,361 um2 (flow bench, run of 2026-12-24 in build/signoff/bril.sim.flow). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
 
 ## Integration
 
@@ -111,7 +137,7 @@ The drawn core packs at 1.59 times its device footprints, which gives about 0.34
 - Bias: 1 uA into ibias from the chip's reference. With en low the current may keep flowing, and the pin then draws it into vss.
 - Clock: 1 MHz at vddd levels, needed only from the release of rst_n until done (80 cycles). A faster clock shortens the charge window and moves the code, so the frequency must stay at 1 MHz within the cutoff budget (1% of clock period is about 1% of cutoff).
 - Reset and enable: rst_n is asynchronous and starts a calibration when it rises with en high. en may fall at any time. After done the code is kept through any number of power-downs, and a new calibration needs rst_n.
-- Signal: the input source must lie at vdd/2 (the filter's own vcm) within the output range, because the filter is inverting about vcm. Load out with at most 20 pF and no less than 1 MOhm.
+- Signal: the filter inverts about its own mid-supply (vcm = vdd/2), so out sits at vdd - in at DC. Keep the input within vdd/2 +- 1 V and load out with at most 20 pF and no less than 1 MOhm.
 - Logic levels: code and done come from the vddd domain and are static after done.
 
 ## Model
@@ -135,4 +161,15 @@ The ports are `real in`, `real out` (volts about vss), and clk, rst_n, en, code[
 
 ## Controller
 
-bril_ctrl (rtl/bril_ctrl.sv) is a 5-bit successive-approximation controller with a latch clock gate, which the kit's sg13g2_lgcp_1 replaces in synthesis. Its self-checking testbench (tests/ctrl/) runs it inside the model through every target code with the replica on each side of the threshold, en falling at every phase, reset during calibration and clock stops, and a reset test checks that no output is ever unknown. The kit's OpenROAD flow takes it to a routed layout at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (flow bench). FLOW_SUMMARY
+bril_ctrl (rtl/bril_ctrl.sv) is a 5-bit successive-approximation controller with a latch clock gate, which the kit's sg13g2_lgcp_1 replaces in synthesis. Its self-checking testbench (tests/ctrl/) runs it inside the model through every target code with the replica on each side of the threshold, en falling at every phase, reset during calibration and clock stops, and a reset test checks that no output is ever unknown. The kit's OpenROAD flow takes it to a routed layout at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate (flow bench).
+
+| Figure | Value |
+|---|---|
+| standard cells, of which registers | 184, 25 |
+| cell area, core area | 2,752 um2, 8,361 um2 |
+| worst setup slack, slow and fast | 399.62 ns, 399.85 ns |
+| worst hold slack, slow and fast | 0.274 ns, 0.116 ns |
+| routing and KLayout DRC violations (density rules left to the chip) | 0 |
+| routed netlist in the controller's bench and reset test | 0 failures, 0 unknown outputs |
+
+The figures come from `signoff sim signoff/bril.toml flow` of 2026-12-24. The inputs are asynchronous, so the constraints give each half a period, and the worst hold lies between the two stages of the enable synchronizer at the fast corner.

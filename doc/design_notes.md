@@ -96,6 +96,15 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The reset test found gclk unknown with the clock held high since power-up. The clock-gate latch had never been transparent, so gclk = clk & latch stayed X through reset. The latch is now transparent while rst_n is low as well, when its enable is low, which gives gclk low in reset. A latch cleared by reset was tried first, but the co-simulation holds rst_n low from time zero with no edge, and a cleared latch then gave the sequence no gated edge to reset on (controller reset test and a short co-simulation deck, which gave done at 82.5 us as before).
 - The self-checking bench found that the sequence ran on for the two synchronizer cycles after en fell, while cal_en had already turned the comparator off. A charge could start and a bit could be decided against the disabled comparator. With en falling in the hold of the last bit, calibration ended with done high and bit 0 cleared (code 20 instead of 21), and did not restart when en returned. The park condition now reads en itself as well as its synchronized copy, and the sequence with en high is unchanged. Like any asynchronous input, en falling within a setup time of a gated edge can leave that edge half taken. The next edge parks the sequence, so the case that remains is en falling within a setup window of the last decision, which can leave done high with a bit read from a comparator that was turning off.
 - An en pulse that no clock edge sees (shorter than a cycle, or while the clock is stopped) drops cal_en briefly and is otherwise not noticed, and a pulse that exactly one edge sees gives a one-cycle cal_en pulse before the restart. The bench does not test either case.
+- In synthesis the clock gate is the kit's sg13g2_lgcp_1, which has no reset. To match the behavioural latch, which is transparent in reset, the cell's clock is clk AND rst_n, so that its latch takes the low enable in reset and gclk stays low when rst_n rises with the clock high. The routed netlist passes the controller's bench and reset test with the kit's cell models (flow bench).
+
+## Controller flow
+- The flow's port buffering put a buffer on the gclk output, and the clock tree builder then took the gated net as already built and skipped it (CTS-0105), which left 22 registers without a tree. Only inputs are buffered now (`BUFFER_PORTS_ARGS = -inputs`).
+- The flow reads the synthesis clock period from the SDC's text and understands only `set clk_period N` or a literal `-period`. With `set period` ABC got a target of 0 ps, although the figures came out the same.
+- The flow leaves 2 Ohm a via in the routed database. The timing script puts back the technology LEF's values (Via1 to Via4 20 Ohm, TopVia1 4, TopVia2 2.2 Ohm) before extraction, and scales the capacitance by 1.12 at slow and 0.88 at fast.
+- With the platform's own routing tracks, global and detailed routing took 159 s; with 0.48 um by 0.42 um tracks on Metal1 to Metal5 and a layer adjustment of 0.3 they took 65 s.
+- The kit's run_drc.py exits 1 on markers as well as on failures, so the flow script counts the markers itself and fails if no marker database is written. The density rules are left out, because a lone block has no fill.
+- The kit's Liberty (revision 0.1.4) differs from the flow platform's copy (0.1.3). The flow uses the kit's. sg13g2_lgcp_1 is marked dont_use there, but the instantiated cell is kept.
 
 ## Model
 - The model takes every parameter from simulations of the blocks at its corner, in the model bench. Its filter tau is linear in the code, as the segments are (the fit misses the cutoff at codes 0, 16 and 31 by 0.10 to 0.14%), and so is its replica tau, taken from the time at which C_r reaches the divider's level in one long charge. The comparator adds the trip offset of a DC sweep and the delay of a 10 mV step.
