@@ -56,6 +56,7 @@ save v(out) v(s) v(sa) i(Vprobe_a) v(x2) v(xa2) i(Vprobe_c)
 * Phase margins are folded into -180 to 180 degrees, so that a loop whose phase
 * has wrapped past -180 at crossover reads negative.
 
+set keepopinfo
 foreach point 0 1 2
   if $point = 0
     alter Voffset dc = 0
@@ -116,8 +117,11 @@ foreach point 0 1 2
   echo "fu_ccii_hz = $&fu"
 
   * LEVELS
-  op
-  let vout = v(out)
+  * From the operating point of the voltage-probe run, which keepopinfo keeps as
+  * op1, op3 and op5, so that no third operating point is solved.
+  let op_index = 2 * $point + 1
+  set op_plot = "op$&op_index"
+  let vout = {$op_plot}.v(out)
   echo "loop_out_v = $&vout"
 end
 .endc

@@ -78,13 +78,13 @@ Outside CI, `make crossings` ran every bench at the crossings of the specificati
 
 CI took 24 minutes on 8 cores, and its bench run times add up to 162 core-minutes. The longest items are the powerdown bench (up to 19 minutes a corner while sharing the machine), the 23 trim runs and the stability bench with its planted fault.
 
-Known limits: during power-up A1's output pair carries up to 2.7 mA for some tens of microseconds while its folding sinks' bias settles, and the corner spread of the mirror-pole shift is not narrowed (doc/design_notes.md).
+Known limits: during power-up A1's output pair carries up to 2.7 mA for some tens of microseconds while its folding sinks' bias settles, and the corner spread of the mirror-pole shift is not narrowed. en falling within a setup time of the last decision can leave done high with a bit read from a comparator that is turning off. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
 
 The items still open are listed in `signoff/pending`, which CI prints. Until they are built the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 ## Using it
 
-The project needs the sign-off command `signoff` (installed on the machine, see `signoff help`), ngspice 45 with its Icarus Verilog co-simulation library (ivlng), Icarus Verilog 13, KLayout with its Python module, Python 3 with pytest, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs the sign-off command `signoff` (installed on the machine, see `signoff help`), ngspice 45 with its Icarus Verilog co-simulation library (ivlng), Icarus Verilog 13, KLayout with its Python module, OpenROAD and Yosys with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest and NumPy, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
