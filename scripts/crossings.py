@@ -18,7 +18,7 @@ RECORD = Path("doc/crossings.md")
 # Every combination for the benches that judge the loops and the calibration
 FULL_BENCHES = ("trim", "stability")
 # Each block's shortest bench, at the crossings that the ranges name
-SHORT_BENCHES = ("offset", "ccii", "step", "thd", "powerdown")
+SHORT_BENCHES = ("offset", "ccii", "step", "thd")
 NAMED = ("ss_wcs_3v0_0c", "ff_bcs_3v0_70c", "ff_wcs_3v6_70c", "ss_bcs_3v0_0c")
 
 

@@ -39,6 +39,24 @@ CALIBRATION_PREFIX = {"bril": "xfilt", "bril_filter_core": "xbias"}
 # state, which starts from its operating point and so has settled.
 IDLE_WINDOW = (10e-6, 20e-6)
 
+# POWER-DOWN
+# At a corner the calibration transient goes on into a power-down and its return,
+# so the whole IP calibrates once. The clock is a burst that stops a few cycles
+# after the 20 watched after done, and costs no breakpoints after that. out settles
+# with tau = 1.6 ms after calibration, so en falls about 5 tau after done, when out
+# lies within about 1 mV of its final level, and returns 0.5 ms later. The record
+# ends 8.5 ms after en rises, half a millisecond past the return bound of 5 tau.
+CLOCK_BURST = 120
+POWER_DOWN = (8e-3, 8.5e-3)
+POWER_DOWN_END = 17e-3
+ACTIVE_WINDOW = (7.8e-3, 8e-3)
+DOWN_WINDOW = (8.3e-3, 8.5e-3)
+RETURN_BAND = 0.01  # V
+DONE_HELD_FROM = 1e-3
+# Steps of up to 25 us read the return within 0.01 ms of steps of up to 10 us
+# (1.130 against 1.138 ms at tt, in the power-down deck of an earlier cut).
+POWER_DOWN_STEP = 25e-6
+
 # Noise groups, first match wins
 NOISE_GROUPS = (
     ("vcm", r"\.xvcm\."),
@@ -284,23 +302,33 @@ def run_ngspice(folder, name, deck):
 
 # DECKS
 
-def harness(transient):
+def harness(transient, power_down=False):
     """Sources and load around the IP, equal in both decks but for the supplies' ramps and ground.
 
     The held deck puts ground at mid-supply, so that rshunt, which the operating
     point of the whole IP needs, returns to the level of the signal path and draws
     nothing from it. The transient keeps ground at vss, because the controller's
-    bridges are referred to ground.
+    bridges are referred to ground. With the power-down, the bias source has a
+    supply of its own, so that Vdd and Vddd carry only the IP's current, and the
+    clock is a burst.
     """
     ramp = "pwl(0 0 10u {level})" if transient else "dc {level}"
     reset = f"pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 5e-9:g} {{vddd}})" if transient else "dc {vddd}"
     ground = "Vss vss 0 0" if transient else "Vss vss 0 {-vdd/2}"
+    clock = "pulse(0 {vddd} 0 5n 5n 495n 1u)" if transient else "dc 0"
+    enable = ramp.format(level="{vddd}")
+    bias = "Ibias vdd ibias dc 1u"
+    if power_down:
+        clock = f"pulse(0 {{vddd}} 0 5n 5n 495n 1u {CLOCK_BURST})"
+        down, up = POWER_DOWN
+        enable = f"pwl(0 0 10u {{vddd}} {down:g} {{vddd}} {down + 5e-9:g} 0 {up:g} 0 {up + 5e-9:g} {{vddd}})"
+        bias = "Vbias bias_supply vss pwl(0 0 10u {vdd})\nIbias bias_supply ibias dc 1u"
     return f"""
 * SUPPLIES AND BIAS
 {ground}
 Vdd vdd vss {ramp.format(level='{vdd}')}
 Vddd vddd vss {ramp.format(level='{vddd}')}
-Ibias vdd ibias dc 1u
+{bias}
 
 * SIGNAL SOURCE AND LOAD
 Vsrc source vss {ramp.format(level='{vdd/2}')} ac 1
@@ -309,11 +337,11 @@ Cload out vss 20p
 Rload out vss 1meg
 
 * LOGIC PINS
-Vclk clock_source vss {"pulse(0 {vddd} 0 5n 5n 495n 1u)" if transient else "dc 0"}
+Vclk clock_source vss {clock}
 Rclk clock_source clk 100
 Vrst reset_source vss {reset}
 Rrst reset_source rst_n 100
-Ven enable_source vss {ramp.format(level='{vddd}')}
+Ven enable_source vss {enable}
 Ren enable_source en 100
 Ccode4 code4 vss 50f
 Ccode3 code3 vss 50f
@@ -356,10 +384,13 @@ def deck(header, netlist, levels, controller, body, around):
         ".control", "set wr_vecnames", "set wr_singlescale", body, ".endc", ".end", ""])
 
 
-def transient_body(end):
+def transient_body(end, power_down=False):
     probes = ["v(clk)", "v(rst_n)", "v(done)", *(f"v({net})" for net in CODE_NETS), f"v({GATED_CLOCK})", f"v({COMPARATOR})",
               "i(vdd)", "i(vddd)", *(f"v({probe})" for probe in MISMATCH_PROBES)]
-    return "\n".join([f"tran 20n {end:g} 0 250n", f"wrdata transient.txt {' '.join(probes)}"])
+    if power_down:
+        probes += ["v(out)", "v(en)"]
+    largest = POWER_DOWN_STEP if power_down else 250e-9
+    return "\n".join([f"save {' '.join(probes)}", f"tran 20n {end:g} 0 {largest:g}", f"wrdata transient.txt {' '.join(probes)}"])
 
 
 def held_body(corner):
@@ -412,6 +443,33 @@ def calibration(wave, vdd, vddd):
     return cycles, toggles, code
 
 
+def return_time(times, values, start, level, band):
+    """Time after start until a waveform stays within band of level, or the rest of the record if it never does."""
+    last = None
+    for time, value in zip(times, values):
+        if time > start and abs(value - level) > band:
+            last = time
+    if last is None:
+        return 0.0
+    return last - start
+
+
+def power_down(wave, vddd):
+    """Supply current with en high and low, the code and done through power-down, and the return of out."""
+    time = wave["time"]
+    supply = [-(a + b) for a, b in zip(wave["i(vdd)"], wave["i(vddd)"])]
+    down, up = POWER_DOWN
+    codes = [code_from_bits([value_at(time, wave[f"v({net})"], when) for net in CODE_NETS], vddd / 2)
+             for when in (down - PROBE_WINDOW, up - PROBE_WINDOW, time[-1])]
+    done_low = min(value for when, value in zip(time, wave["v(done)"]) if when >= DONE_HELD_FROM)
+    level = value_at(time, wave["v(out)"], down)
+    return {"idd_on_ua": average(time, supply, *ACTIVE_WINDOW) * 1e6,
+            "idd_pd_ua": average(time, supply, *DOWN_WINDOW) * 1e6,
+            "code_change": abs(codes[1] - codes[0]) + abs(codes[2] - codes[0]),
+            "done_held": int(done_low > vddd / 2),
+            "return_ms": return_time(time, wave["v(out)"], up, level, RETURN_BAND) * 1e3}
+
+
 def same_draw(settled, text):
     """Fails unless the held run shows the levels of the transient's end, probe by probe."""
     for index, level in enumerate(settled):
@@ -434,13 +492,14 @@ def measure(environment):
     cosim = (root / "cells/bril_ctrl_cosim.spice").read_text().replace("$ROOT", str(root))
 
     # CALIBRATION
-    # A corner calibrates the whole IP; a mismatch sample only what sets its code.
-    end = RESET_RELEASE + CALIBRATION_WINDOW * CLOCK_PERIOD
+    # A corner calibrates the whole IP and goes on into the power-down; a mismatch
+    # sample calibrates only what sets its code.
+    end = POWER_DOWN_END if corner else RESET_RELEASE + CALIBRATION_WINDOW * CLOCK_PERIOD
     calibrated = levels if corner else truncated(levels, CALIBRATION_PREFIX)
-    run_ngspice(folder, "transient", deck(header, netlist, calibrated, cosim, transient_body(end), harness(True)))
+    run_ngspice(folder, "transient", deck(header, netlist, calibrated, cosim, transient_body(end, corner), harness(True, corner)))
     wave = read_table(folder / "transient.txt")
     cycles, toggles, code = calibration(wave, vdd, vddd)
-    last = wave["time"][-1]
+    last = POWER_DOWN[0] if corner else wave["time"][-1]
     settled = [average(wave["time"], wave[f"v({probe})"], last - PROBE_WINDOW, last) for probe in MISMATCH_PROBES]
 
     # CODE HELD
@@ -468,7 +527,7 @@ def measure(environment):
     figures = {"works": works, "fc_hz": fc, "gain_db": gain, "cal_cycles": cycles, "toggles_after_done": toggles,
                "code": code, "idd_ua": idd * 1e6, "vn_uv": vn * 1e6, "vn_reference_uv": reference * 1e6,
                "advantage_db": 20 * math.log10(reference / vn), "floor_uv": floor_uv(kelvin)}
-    return figures | groups
+    return figures | power_down(wave, vddd) | groups
 
 
 def main():

@@ -214,3 +214,51 @@ X6 cp dn2 z vdd sg13_hv_pmos w=2u l=10u
 
 def test_a_core_without_mirror_gates_gives_no_mirror_group():
     assert trim.core_mirror_devices(".subckt bril_ccii_core x z gp gn vdd vss\nX0 vdd gp n1 vdd p w=1u l=1u\n.ends\n") == set()
+
+
+# POWER-DOWN
+
+def test_return_time_is_the_last_excursion_after_start():
+    times = [index * 1e-4 for index in range(200)]
+    values = [0.0 if time < 0.5e-2 else (0.02 if time < 0.6e-2 else 0.005) for time in times]
+    assert trim.return_time(times, values, 0.5e-2, 0.0, 0.01) == pytest.approx(0.6e-2 - 1e-4 - 0.5e-2)
+    assert trim.return_time(times, [0.0] * len(times), 0.5e-2, 0.0, 0.01) == 0.0
+
+
+def test_return_time_of_a_filter_that_never_returns_is_the_rest_of_the_record():
+    times = [index * 1e-4 for index in range(171)]
+    values = [0.0 if time < 8e-3 else 0.1 for time in times]
+    assert trim.return_time(times, values, 8.5e-3, 0.0, 0.01) == pytest.approx(17e-3 - 8.5e-3)
+
+
+def power_down_wave(code_during=14, done_drop=False):
+    times = [index * 5e-6 for index in range(3401)]
+    wave = {"time": times, "v(out)": [], "v(done)": [], "i(vdd)": [], "i(vddd)": []}
+    for bit in range(5):
+        wave[f"v(code{bit})"] = []
+    for time in times:
+        down = trim.POWER_DOWN[0] + 20e-6 <= time < trim.POWER_DOWN[1] + 20e-6  # the current follows en late
+        code = code_during if down else 14
+        for bit in range(5):
+            wave[f"v(code{bit})"].append(1.2 if code >> bit & 1 else 0.0)
+        wave["v(done)"].append(0.0 if done_drop and down else 1.2)
+        wave["i(vdd)"].append(-10e-9 if down else -60e-6)
+        wave["i(vddd)"].append(-1e-9 if down else -5e-6)
+        wave["v(out)"].append(1.65 - (0.02 if trim.POWER_DOWN[1] <= time < trim.POWER_DOWN[1] + 1e-3 else 0.0))
+    return wave
+
+
+def test_power_down_figures_of_a_held_code():
+    figures = trim.power_down(power_down_wave(), 1.2)
+    assert figures["idd_on_ua"] == pytest.approx(65.0)
+    assert figures["idd_pd_ua"] == pytest.approx(0.011)
+    assert figures["code_change"] == 0
+    assert figures["done_held"] == 1
+    assert figures["return_ms"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_power_down_sees_a_code_that_moves_and_done_that_drops():
+    figures = trim.power_down(power_down_wave(code_during=15, done_drop=True), 1.2)
+    assert figures["code_change"] == 1
+    assert figures["done_held"] == 0
+
