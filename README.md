@@ -16,7 +16,7 @@ Its output noise lies below the sqrt(2kT/C) floor of a plain active-RC filter wi
   replica segment + C_r 16 pF -> comparator -> SAR controller -> code[4:0]
 ```
 
-H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the electrical characteristics over the corners, the calibration sequence, the modes, the noise and frequency response, the layout and the use of the real-number model. The cutoff is trimmed by a ninth resistor segment that charges a 16 pF replica capacitor for exactly four clock cycles. A comparator tests it against 0.621 vdd, and a successive-approximation controller sets the code of all nine segments.
+H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the electrical characteristics over the corners, the calibration sequence, the modes, the noise and frequency response, the layout and the use of the real-number model. The cutoff is trimmed by a ninth resistor segment that charges a 16 pF replica capacitor for exactly four clock cycles. A comparator tests it against 0.613 vdd, and a successive-approximation controller sets the code of all nine segments.
 
 ## Ports
 
@@ -36,7 +36,7 @@ H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The datasheet, [doc/
 
 ## Results
 
-The figures come from the CI run of 2026-12-24 (`.ci/run` on a clean clone, which runs `make test`), unless a row names another run. Every bench simulates the drawn CCII- core from its extracted netlist and every other block from its schematic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). The margin is the distance of the worst figure from its limit.
+The figures come from the CI run of 2026-12-24 on commit 5232e63 (`.ci/run` on a clean clone, which runs `make test`), unless a row names another run. Every bench simulates the drawn CCII- core from its extracted netlist and every other block from its schematic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). The margin is the distance of the worst figure from its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin |
 |---|---|---|---|---|---|
@@ -61,10 +61,10 @@ The figures come from the CI run of 2026-12-24 (`.ci/run` on a clean clone, whic
 | Supply current after calibration | at most 160 uA at tt | 64.9 uA | 57.3 uA | 73.8 uA | 95 uA |
 | Supply current with en low (project's own) | at most 1 uA | 0.007 uA | 0.006 uA | 0.032 uA | 0.97 uA |
 | Code change through power-down (project's own) | 0 | 0 | 0 | 0 | |
-| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.14 ms | 1.01 ms | 1.12 ms | 6.9 ms |
-| Model cutoff against the transistors | at most 3% | 0.011% | 0.058% | 0.044% | 2.94% |
+| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.12 ms | 1.02 ms | 1.12 ms | 6.9 ms |
+| Model cutoff against the transistors | at most 3% | 0.042% | 0.004% | 0.105% | 2.89% |
 | Model noise against .noise, 1 Hz to 10 kHz (project's own) | at most 10% | 2.4% | 2.4% | 2.4% | 7.6% |
-| Model step slope against the transistors (project's own) | at most 5% | 0.68% | 0.66% | 0.87% | 4.1% |
+| Model step slope against the transistors (project's own) | at most 5% | 0.68% | 0.67% | 0.87% | 4.1% |
 | Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | |
 | Routed controller: worst slack, slow and fast Liberty with 5% derate | at least 0 ns | 0.274 ns slow, 0.116 ns fast | | | 0.116 ns |
 | Routed controller: routing and DRC violations | 0 | 0 | | | |
@@ -76,11 +76,11 @@ The CCII- block bench gives I_X of 9.91, 9.75 and 10.06 nA, 32:1 ratios of 31.91
 
 Outside CI, `make crossings` ran every bench at the crossings of the specification's ranges (doc/crossings.md). At the 16 combinations of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C, the codes lie between 3 and 27, the trimmed cutoff between 99.4 and 104.2 Hz, the filter loop keeps 60.2 degrees or more and the CCII- loop 60.0 or more. The tightest row there is the X excursion at ff with wcs passives, 3.6 V and 70 C, 49.2 mV against 50. `make records` ran the mismatch records (doc/mismatch.md): the cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples, the noise at tt 8.31 to 8.72 uVrms over 10 samples, and THD at ss_cold -64.9 to -60.4 dB over 5 samples.
 
-CI took 24 minutes on 8 cores, and its bench run times add up to 162 core-minutes. The longest items are the powerdown bench (up to 19 minutes a corner while sharing the machine), the 23 trim runs and the stability bench with its planted fault.
+CI took 27 minutes on 8 cores, and its bench run times add up to 162 core-minutes. The longest items are the 23 trim runs (up to 11 minutes a corner while sharing the machine, because the corner transient goes on into the power-down), the model bench with its planted fault and the stability bench with its planted fault. The two configurations run side by side.
 
 Known limits: during power-up A1's output pair carries up to 2.7 mA for some tens of microseconds while its folding sinks' bias settles, and the corner spread of the mirror-pole shift is not narrowed. en falling within a setup time of the last decision can leave done high with a bit read from a comparator that is turning off. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
 
-The items still open are listed in `signoff/pending`, which CI prints. Until they are built the run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+signoff/pending, which CI prints, is empty: every row and part of the specification is built, the three planted faults of signoff/bril.toml and the layout fault of signoff/bril_ccii_core.toml are caught, and both configurations end in SIGNOFF PASS (CI run of 2026-12-24 on commit 5232e63). The stretch rows that are missed (noise at 8 uVrms, cutoff within 3% at some crossings and samples) gate nothing and are recorded above.
 
 ## Using it
 
@@ -88,7 +88,7 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 
 | Command | What it does |
 |---|---|
-| `make trim` | The main job: builds the controller, then powers up, resets and calibrates the whole IP at the typical corner and prints the code, the cutoff, the noise and the rest of the trim figures (about 7 minutes) |
+| `make trim` | The main job: builds the controller, then powers up, resets and calibrates the whole IP at the typical corner, powers it down and up again, and prints the code, the cutoff, the noise, the power-down figures and the rest of the trim figures (about 10 minutes) |
 | `make test` | The tests: the controller's order test in Icarus, the unit tests of the scripts, then `signoff run` on signoff/bril_ccii_core.toml (DRC, LVS and the 32:1 ratios of the drawn core) and on signoff/bril.toml (every bench, corner and mismatch sample, with the core extracted), the open items and each bench's run time. `.ci/run` installs pytest and calls it |
 | `make layout` | Draws the CCII- core into build/layout/bril_ccii_core.gds |
 | `make rules` | Measures the latch-up tie distance and the wide-metal spacing on the drawn core |

@@ -43,7 +43,7 @@ The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of fou
 Conditions: vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, 0 to 70 C, ibias 1 uA, source 10 kOhm, load 20 pF in parallel with 1 MOhm. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, resistors and capacitors at their worst-case sheet values) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives). Every figure is a simulation.
 
 <!-- electrical characteristics: written by scripts/datasheet_table.py -->
-Figures of the CI run of 2026-12-24 on commit bc1e78c (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with the drawn CCII- core extracted, and the model rows compare the real-number model with those.
+Figures of the CI run of 2026-12-24 on commit 5232e63 (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with the drawn CCII- core extracted, and the model rows compare the real-number model with those.
 
 | Characteristic | Limit | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
@@ -61,14 +61,14 @@ Figures of the CI run of 2026-12-24 on commit bc1e78c (.ci/run on a clean clone)
 | Peak output slope times tau on 1 V steps | 0.9 at least | 0.908 | 0.925 | 0.958 |  |
 | Supply current after calibration, at tt | 160 uA at most | 64.9 | 64.9 | 64.9 | uA |
 | Supply current with en low | 1 uA at most | 0.006 | 0.007 | 0.031 | uA |
-| Return of out within 10 mV after en rises | 8 ms at most | 1.00 | 1.13 | 1.13 | ms |
+| Return of out within 10 mV after en rises | 8 ms at most | 1.02 | 1.12 | 1.12 | ms |
 | X pair quiescent current | 7.5 to 12.5 nA | 9.75 | 9.91 | 10.06 | nA |
 | 32:1 ratio, N path, at 100 nA | 31.68 to 32.32 | 31.91 | 31.99 | 32.02 |  |
 | 32:1 ratio, P path, at 100 nA | 31.68 to 32.32 | 31.98 | 31.99 | 32.00 |  |
 | Mirror pole | 2 kHz at least | 2.12 | 2.58 | 2.92 | kHz |
-| Model cutoff against the transistors | 3% at most | 0.011 | 0.011 | 0.058 | % |
-| Model noise against .noise | 10% at most | 2.3 | 2.4 | 2.4 | % |
-| Model step slope against the transistors | 5% at most | 0.66 | 0.68 | 0.87 | % |
+| Model cutoff against the transistors | 3% at most | 0.004 | 0.042 | 0.105 | % |
+| Model noise against .noise | 10% at most | 2.4 | 2.4 | 2.4 | % |
+| Model step slope against the transistors | 5% at most | 0.67 | 0.68 | 0.87 | % |
 <!-- end of electrical characteristics -->
 
 Outside CI, `make crossings` ran the benches at the 16 crossings of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C (doc/crossings.md). There the codes lie between 3 and 27 and the trimmed cutoff between 99.4 and 104.2 Hz. `make records` ran longer mismatch records (doc/mismatch.md), in which the trimmed cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples.
@@ -98,14 +98,14 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 | rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done one cycle after the last decision |
 | en low | bias and vcm off, supply current 0.007 uA at tt and 0.032 uA at ff_hot; code and done are kept and the clock gate closes |
 | en low during calibration | calibration stops at the next clock edge; it restarts from the first bit when en returns |
-| en returning after done | the code is held, and out returns within 10 mV of its level in 1.14 ms at most |
+| en returning after done | the code is held, and out returns within 10 mV of its level in 1.12 ms at most |
 | after done | code held, clock gated, comparator, divider and replica off, C_r discharged |
 
 ## Noise
 
 ![Noise spectrum](noise_spectrum.png)
 
-Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). The plain filter's total, 13.6 uVrms, lies just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. At tt the noise splits into the output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, CI run of 2026-12-24). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
+Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). The plain filter's total, 13.6 uVrms, lies just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. At tt the noise splits into the output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, CI run of 2026-12-24 on commit 5232e63). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
 
 ## Frequency response
 
@@ -117,7 +117,7 @@ Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_fil
 
 ![CCII- core layout](ccii_core_layout.png)
 
-The CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies) is drawn by layout/ccii_core.py from the kit's PCells. It is 215.8 um by 254.7 um (54,983 um2) and is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, CI run of 2026-12-24). The other blocks are not drawn yet.
+The CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies) is drawn by layout/ccii_core.py from the kit's PCells. It is 215.8 um by 254.7 um (54,983 um2) and is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, CI run of 2026-12-24 on commit 5232e63). The other blocks are not drawn yet.
 
 The area of the whole IP is estimated from its netlists by scripts/area.py, which adds the footprint of every device (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales the sum by the ratio of the drawn core's area to its own device footprints.
 
@@ -129,7 +129,7 @@ The area of the whole IP is estimated from its netlists by scripts/area.py, whic
 | bril_ccii_core, within bril_filter | 34,627 |
 | whole IP | 215,592 |
 
-The drawn core packs at 1.59 times its device footprints, which gives about 0.34 mm2 for the whole IP, not counting the controller. The controller adds 184 standard cells, 2,752 um2 in a core of 8,361 um2 (flow bench, run of 2026-12-24 in build/signoff/bril.sim.flow). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
+The drawn core packs at 1.59 times its device footprints, which gives about 0.34 mm2 for the whole IP, not counting the controller. The controller adds 184 standard cells, 2,752 um2 in a core of 8,361 um2 (flow bench in the CI run of 2026-12-24 on commit 5232e63). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
 
 ## Integration
 
@@ -142,7 +142,7 @@ The drawn core packs at 1.59 times its device footprints, which gives about 0.34
 
 ## Model
 
-model/bril_model.sv is a real-number model of BRIL in SystemVerilog that Icarus Verilog runs. It holds the first-order filter with tau linear in the code, the replica with its tau per code, the comparator's threshold, offset and delay, the slew limit of the class-AB path, a static output nonlinearity, and white and 1/f output noise from seeded generators, and it instantiates the real rtl/bril_ctrl.sv. The model bench (`signoff sim signoff/bril.toml model --corner CORNER`) fits every parameter to transistor simulations of the blocks at that corner and writes them to model_params.txt in its run folder. At tt, ss_cold and ff_hot the model calibrated to the same code as the transistors, with cutoffs 0.011%, 0.058% and 0.044% apart, noise within 2.4% and the step slope within 0.9% (model bench runs of 2026-12-24).
+model/bril_model.sv is a real-number model of BRIL in SystemVerilog that Icarus Verilog runs. It holds the first-order filter with tau linear in the code, the replica with its tau per code, the comparator's threshold, offset and delay, the slew limit of the class-AB path, a static output nonlinearity, and white and 1/f output noise from seeded generators, and it instantiates the real rtl/bril_ctrl.sv. The model bench (`signoff sim signoff/bril.toml model --corner CORNER`) fits every parameter to transistor simulations of the blocks at that corner and writes them to model_params.txt in its run folder. At tt, ss_cold and ff_hot the model calibrated to the same code as the transistors, with cutoffs 0.042%, 0.004% and 0.105% apart, noise within 2.4% and the step slope within 0.9% (model bench in the CI run of 2026-12-24 on commit 5232e63).
 
 To use it in a chip's top level:
 
@@ -172,4 +172,4 @@ bril_ctrl (rtl/bril_ctrl.sv) is a 5-bit successive-approximation controller with
 | routing and KLayout DRC violations (density rules left to the chip) | 0 |
 | routed netlist in the controller's bench and reset test | 0 failures, 0 unknown outputs |
 
-The figures come from `signoff sim signoff/bril.toml flow` of 2026-12-24. The inputs are asynchronous, so the constraints give each half a period, and the worst hold lies between the two stages of the enable synchronizer at the fast corner.
+The figures come from the flow bench in the CI run of 2026-12-24 on commit 5232e63. The inputs are asynchronous, so the constraints give each half a period, and the worst hold lies between the two stages of the enable synchronizer at the fast corner.

@@ -93,6 +93,7 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The bench timer took a run's start from the oldest file in its folder, and followed the co-simulation's link to build/rtl/bril_ctrl.vvp, which is built before the run starts. It also counted a fault's own log, whose time spans the runs of the patched copy below it. Both inflated the totals of the CI runs of 2026-12-24: the power-down bench read 1207 s for a run of 328 s, and the sum 210 core-minutes where the runs took 148 (timer run again on the same folders). It now skips links and folders that hold other runs.
 - In the CI runs of 2026-12-24, signoff gave each of the three planted faults of signoff/bril.toml two workers, so the stability bench of the compensation fault ran its corners two and one, about 700 s in all. Each operating point of the stability bench took about 50 s at ff_hot, all of it in the operating point (an .ac of 120 points added under a second, scratch deck), and the bench solved three per point: one for each probe run and one to print the output level. The level now comes from the voltage-probe run's operating point, kept by keepopinfo.
 - The power-down deck calibrated the whole IP once more at each corner, and about three quarters of its 12,000 time points lay in that calibration (CI run of 2026-12-24, tt). Its runs started last among the benches and ended the sign-off run. The trim command's corner transient now goes on into the power-down and its return, with the clock a burst of 120 cycles, so the IP calibrates once a corner. Its mismatch probes are read before en falls, and the power-down deck is gone.
+- With these changes CI on a clean clone took 27 minutes on 8 cores and 162 core-minutes (commit 5232e63), against 30.4 and 32.6 minutes for the two runs before the power-down moved into the trim command (commits c6332d1 and 0ec31e0, the second on a machine that ran every bench about a fifth slower).
 - KLU ran the whole IP's calibration transient about an eighth faster at tt (6.0 against 6.8 minutes, scratch run of the trim bench's deck), with the same code. In the trim bench, however, one mismatch sample of the calibration deck stopped with 'timestep too small' at 148 ns and another ran ten times longer than with the default solver (trim bench, tt, samples 1 and 2). The transient keeps the default solver.
 
 ## Controller
