@@ -23,6 +23,15 @@ module model_tb;
   string record_path;
   int record_file;
 
+  task automatic open_record;
+    dut.step = record_step;
+    record_file = $fopen(record_path, "w");
+    if (record_file == 0) begin
+      $display("model_tb: error, can't write %s", record_path);
+      $fatal(1);
+    end
+  endtask
+
   initial begin
     #0 in = dut.vdd / 2;
 
@@ -66,12 +75,7 @@ module model_tb;
         $display("model_tb: error, a sine needs +sine_amplitude, +sine_frequency, +sine_periods and +record_step");
         $fatal(1);
       end
-      dut.step = record_step;
-      record_file = $fopen(record_path, "w");
-      if (record_file == 0) begin
-        $display("model_tb: error, can't write %s", record_path);
-        $fatal(1);
-      end
+      open_record();
       for (int index = 0; index < $rtoi(2 * periods / (frequency * record_step) + 0.5); index++) begin
         in = dut.vdd / 2 + amplitude * $sin(2.0 * 3.14159265358979 * frequency * index * record_step);
         #(record_step * 1e9);
@@ -87,12 +91,7 @@ module model_tb;
         $display("model_tb: error, a record needs +record_step and +record_length");
         $fatal(1);
       end
-      dut.step = record_step;
-      record_file = $fopen(record_path, "w");
-      if (record_file == 0) begin
-        $display("model_tb: error, can't write %s", record_path);
-        $fatal(1);
-      end
+      open_record();
       #(record_step * 1e9);
       repeat ($rtoi(record_length / record_step)) begin
         #(record_step * 1e9);

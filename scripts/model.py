@@ -190,13 +190,6 @@ def mean_slope(times, values, window):
     return abs(trim.value_at(times, values, stop) - trim.value_at(times, values, start)) / (stop - start)
 
 
-def first_crossing(times, values, level):
-    for time, direction in trim.crossings(times, values, level):
-        if direction > 0:
-            return time
-    raise MeasurementError(f"the waveform never rises through {level:g}")
-
-
 def error_pct(model, reference):
     return abs(model / reference - 1) * 100
 
@@ -379,13 +372,13 @@ def measure(environment):
     crossings = []
     for replica_code in REPLICA_CODES:
         wave = trim.read_table(folder / f"replica_code{replica_code}.txt")
-        start = first_crossing(wave["time"], wave["v(start)"], vdd / 2)
-        crossings.append(first_crossing(wave["time"], [c - t for c, t in zip(wave["v(cr)"], wave["v(vth)"])], 0.0) - start)
+        start = trim.first_rise(wave["time"], wave["v(start)"], vdd / 2)
+        crossings.append(trim.first_rise(wave["time"], [c - t for c, t in zip(wave["v(cr)"], wave["v(vth)"])], 0.0) - start)
     tau_r0, tau_r_slope, replica_residual = replica_law(list(REPLICA_CODES), crossings, vth / vdd)
     trip = trim.read_table(folder / "trip.txt")
-    offset = first_crossing(trip[next(iter(trip))], trip["v(cmp_out)"], vdd / 2)
+    offset = trim.first_rise(trip[next(iter(trip))], trip["v(cmp_out)"], vdd / 2, after=-math.inf)
     step = trim.read_table(folder / "delay.txt")
-    delay = first_crossing(step["time"], step["v(cmp_out)"], vdd / 2) - COMPARATOR_STEP
+    delay = trim.first_rise(step["time"], step["v(cmp_out)"], vdd / 2) - COMPARATOR_STEP
 
     # PARAMETERS
     parameters = {"vdd_v": vdd, **static, "tau0_s": tau0, "tau_slope_s": tau_slope, "slew_v_per_s": fast_slope,
@@ -418,14 +411,7 @@ def measure(environment):
 
 
 def main():
-    try:
-        figures = measure(os.environ)
-    except (MeasurementError, KeyError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return trim.print_figures("model", measure, (MeasurementError, KeyError, OSError, subprocess.TimeoutExpired))
 
 
 if __name__ == "__main__":

@@ -25,22 +25,6 @@ NOISE_SEED = 11
 BANDS_PER_DECADE = 3
 
 
-def compile_model(folder):
-    binary = folder / "model_tb.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *model.MODEL_SOURCES], capture_output=True, text=True)
-    if done.returncode:
-        raise MeasurementError(f"iverilog failed: {done.stderr.strip()}")
-    return binary
-
-
-def simulate(binary, folder, parameters, arguments):
-    done = subprocess.run(["vvp", "-n", str(binary), f"+bril_params={parameters}", *arguments], cwd=folder,
-                          capture_output=True, text=True, timeout=1800)
-    if done.returncode or "FATAL" in done.stdout or "error" in done.stdout.lower():
-        raise MeasurementError(f"the model's testbench failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    return done.stdout
-
-
 def thd_db(samples, periods, harmonics=HARMONICS):
     """THD of a record of whole periods, from the DFT bins of the harmonics."""
     spectrum = numpy.fft.rfft(samples - numpy.mean(samples))
@@ -50,11 +34,12 @@ def thd_db(samples, periods, harmonics=HARMONICS):
     return 20 * math.log10(math.sqrt(sum(level ** 2 for level in levels[1:])) / levels[0])
 
 
-def sine_thd(binary, folder, parameters, amplitude_vpp, frequency):
-    record = folder / f"sine_{amplitude_vpp:g}vpp_{frequency:g}hz.txt"
-    simulate(binary, folder, parameters, ["+bril_quiet", f"+sine={record}", f"+sine_amplitude={amplitude_vpp / 2:g}",
+def sine_thd(folder, parameters, amplitude_vpp, frequency):
+    name = f"sine_{amplitude_vpp:g}vpp_{frequency:g}hz"
+    record = folder / f"{name}.txt"
+    model.run_model(folder, parameters, ["+bril_quiet", f"+sine={record}", f"+sine_amplitude={amplitude_vpp / 2:g}",
                                           f"+sine_frequency={frequency:g}", f"+sine_periods={SINE_PERIODS}",
-                                          f"+record_step={SINE_STEP:g}"])
+                                          f"+record_step={SINE_STEP:g}"], name)
     samples = numpy.loadtxt(record)
     expected = round(SINE_PERIODS / (frequency * SINE_STEP))
     if abs(len(samples) - expected) > 1:
@@ -142,14 +127,15 @@ def main():
                 raise MeasurementError(f"the run's log holds no {name}")
         options.work.mkdir(parents=True, exist_ok=True)
         work = options.work.resolve()
-        binary = compile_model(work)
+        # The model bench compiles its testbench only where none is, so a stale one goes first.
+        (work / "model_tb.vvp").unlink(missing_ok=True)
 
-        thd_amplitude = [(amplitude, sine_thd(binary, work, parameters, amplitude, THD_FREQUENCY_HZ)) for amplitude in AMPLITUDES_VPP]
-        thd_frequency = [(frequency, sine_thd(binary, work, parameters, THD_AMPLITUDE_VPP, frequency)) for frequency in FREQUENCIES_HZ]
+        thd_amplitude = [(amplitude, sine_thd(work, parameters, amplitude, THD_FREQUENCY_HZ)) for amplitude in AMPLITUDES_VPP]
+        thd_frequency = [(frequency, sine_thd(work, parameters, THD_AMPLITUDE_VPP, frequency)) for frequency in FREQUENCIES_HZ]
 
         record = work / "noise_record.txt"
-        simulate(binary, work, parameters, [f"+bril_seed={NOISE_SEED}", f"+record={record}", f"+record_step={NOISE_STEP:g}",
-                                            f"+record_length={NOISE_LENGTH:g}"])
+        model.run_model(work, parameters, [f"+bril_seed={NOISE_SEED}", f"+record={record}", f"+record_step={NOISE_STEP:g}",
+                                           f"+record_length={NOISE_LENGTH:g}"], "noise_record")
         samples = numpy.loadtxt(record)
         edges = [10 ** (index / BANDS_PER_DECADE) for index in range(0, 4 * BANDS_PER_DECADE + 1)]
         spice = trim.read_table(options.run / "noise.txt")

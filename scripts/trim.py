@@ -530,15 +530,20 @@ def measure(environment):
     return figures | power_down(wave, vddd) | groups
 
 
-def main():
+def print_figures(command, measure, errors=(MeasurementError, KeyError, OSError)):
+    """Runs a command bench's measurement and prints its figures, or its error and 1."""
     try:
         figures = measure(os.environ)
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
+    except errors as error:
+        print(f"{command}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return print_figures("trim", measure)
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of fou
 | vss | supply | 0 V | ground |
 | in | input | vdd/2 +- 1 V | signal from a source of 10 kOhm or less |
 | out | output | vdd/2 +- 1 V | filter output for 20 pF in parallel with 1 MOhm |
-| ibias | input | 0.61 V above vss at tt | 1 uA into the pin |
+| ibias | input | 0.61 V above vss at tt (trim bench, build/datasheet/trim_tt) | 1 uA into the pin |
 | clk | input | 0 to vddd, threshold vddd/2 | 1 MHz calibration clock |
 | rst_n | input | 0 to vddd | active-low reset; calibration starts when it rises |
 | en | input | 0 to vddd | enable; low powers the analog part down |
@@ -75,7 +75,7 @@ Outside CI, `make crossings` ran the benches at the 16 crossings of ss and ff tr
 
 ## Calibration
 
-Calibration runs once after rst_n rises with en high, and takes 80 clock cycles at 1 MHz (trim bench at all three corners).
+Calibration runs once after rst_n rises with en high, and takes 80 clock cycles at 1 MHz (trim bench at all three corners, CI run of 2026-12-24 on commit 5232e63).
 
 | Phase | Cycles | What happens |
 |---|---|---|
@@ -83,7 +83,7 @@ Calibration runs once after rst_n rises with en high, and takes 80 clock cycles 
 | each of 5 bits, bit 4 first | 9 | 3 cycles of C_r discharge, exactly 4 cycles of charge from chg_start rising to chg_stop rising, 2 cycles of hold, then the decision |
 | end | 1 | on the last decision the clock gate closes and the comparator, divider and replica turn off; done rises one cycle later, once the gated clock has stopped low |
 
-The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short. The result therefore truncates toward a shorter tau, so the threshold sits half an LSB and the nominal mirror-pole shift away from the ideal replica to centre the trimmed cutoff. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner).
+The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short. The result therefore truncates toward a shorter tau, so the threshold sits half an LSB and the nominal mirror-pole shift away from the ideal replica to centre the trimmed cutoff. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner, CI run on commit 5232e63).
 
 ![Calibration trace](calibration_trace.png)
 
@@ -96,9 +96,9 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 | power-up | supplies ramp with rst_n low; the analog part starts from the 1 uA bias; code is 14 and done is low |
 | rst_n low | code goes to 14 and done to 0; the gated clock is held low |
 | rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done one cycle after the last decision |
-| en low | bias and vcm off, supply current 0.007 uA at tt and 0.032 uA at ff_hot; code and done are kept and the clock gate closes |
+| en low | bias and vcm off, supply current 0.007 uA at tt and 0.031 uA at ff_hot (CI run on commit 5232e63); code and done are kept and the clock gate closes |
 | en low during calibration | calibration stops at the next clock edge; it restarts from the first bit when en returns |
-| en returning after done | the code is held, and out returns within 10 mV of its level in 1.12 ms at most |
+| en returning after done | the code is held, and out returns within 10 mV of its level in 1.12 ms at most (CI run on commit 5232e63) |
 | after done | code held, clock gated, comparator, divider and replica off, C_r discharged |
 
 ## Noise
@@ -119,7 +119,7 @@ Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_fil
 
 The CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies) is drawn by layout/ccii_core.py from the kit's PCells. It is 215.8 um by 254.7 um (54,983 um2) and is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, CI run of 2026-12-24 on commit 5232e63). The other blocks are not drawn yet.
 
-The area of the whole IP is estimated from its netlists by scripts/area.py, which adds the footprint of every device (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales the sum by the ratio of the drawn core's area to its own device footprints.
+The area of the whole IP is estimated from its netlists by scripts/area.py (run on the cells of commit 5232e63 with the drawn core's 54,983 um2), which adds the footprint of every device (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales the sum by the ratio of the drawn core's area to its own device footprints.
 
 | Block | Device footprints (um2) |
 |---|---|

@@ -113,5 +113,6 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 ## Model
 - The model takes every parameter from simulations of the blocks at its corner, in the model bench. Its filter tau is linear in the code, as the segments are (the fit misses the cutoff at codes 0, 16 and 31 by 0.10 to 0.14%), and so is its replica tau, taken from the time at which C_r reaches the divider's level in one long charge. The comparator adds the trip offset of a DC sweep and the delay of a 10 mV step.
 - The fast step of the first cut (2 V in 1 us at code 0) read a peak output slope of 7.6 V/ms, five times the linear response, because out rings for about 10 us while A2 brings X back (model bench, tt). The model's slew limit is now the mean slope over the 20 us after that ringing, 1.54 V/ms at tt. That is the largest sustained slope that the transistors showed at the largest X current inside the output range, and it did not limit any edge of the step bench.
+- The first run of the model command stopped because the .noise sweep, 20 points a decade from 0.5 Hz, ended at 9,976 Hz and missed the 10 kHz edge of the band (scratch run, tt). The sweep now runs to 20 kHz, and the band integral interpolates the density at both band edges, which a unit test on white noise had shown 0.1% low without it.
 - The model's nonlinearity is static, fitted to the DC transfer. Its THD at 1.0 Vpp and 20 Hz is about -80 dB, where the transistors give -65 dB (doc/model_records.md), so the model is not a THD predictor.
 - The first planted fault for the model, a narrow and long discharge switch in the replica (w = 0.3 um, l = 10 um), moved the transistors' code from 14 to only 15 at tt, which the cutoff row could not tell from a good circuit (scratch run of the model bench). The planted fault is now the PMOS half of the replica's charge switch driven by chg instead of chgb, which gave code 31 for the transistors and 22 for the model, 14.7% apart (model bench, tt, on a patched copy).
