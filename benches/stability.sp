@@ -27,7 +27,7 @@ Vprobe_a sa s dc 0 ac 0
 Iprobe_a vss s dc 0 ac 0
 
 * CCII- WITH ITS LOOP OPEN
-Ibias2 vdd ibias2 dc 1u
+Ibias2 vdd ibias2 dc {ibias_scale*1u}
 Xbias2 ibias2 vdd vss ib1b ib2b vabp1b vabn1b vabp2b vabn2b vdd vdd vss bril_bias
 Xa2 vcm2 xa2 gp2 gn2 ib2b vabp2b vabn2b vdd vss bril_opamp_ccii
 Xmiller2 x2 gp2 gn2 ib2b vdd vss bril_miller_ccii

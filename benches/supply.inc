@@ -4,6 +4,8 @@
 * signal path, so the resistor arrays leak nothing out of X.
 Vss vss 0 {-vdd/2}
 Vdd vdd vss {vdd}
-Ibias vdd ibias dc 1u
+* Records of the bias range set ibias_scale with --at
+.param ibias_scale=1
+Ibias vdd ibias dc {ibias_scale*1u}
 Ven en_h vss {vdd}
 Venb en_hb vss 0

@@ -302,7 +302,7 @@ def run_ngspice(folder, name, deck):
 
 # DECKS
 
-def harness(transient, power_down=False):
+def harness(transient, power_down=False, bias_scale=1.0):
     """Sources and load around the IP, equal in both decks but for the supplies' ramps and ground.
 
     The held deck puts ground at mid-supply, so that rshunt, which the operating
@@ -317,12 +317,13 @@ def harness(transient, power_down=False):
     ground = "Vss vss 0 0" if transient else "Vss vss 0 {-vdd/2}"
     clock = "pulse(0 {vddd} 0 5n 5n 495n 1u)" if transient else "dc 0"
     enable = ramp.format(level="{vddd}")
-    bias = "Ibias vdd ibias dc 1u"
+    current = f"{bias_scale:g}u"
+    bias = f"Ibias vdd ibias dc {current}"
     if power_down:
         clock = f"pulse(0 {{vddd}} 0 5n 5n 495n 1u {CLOCK_BURST})"
         down, up = POWER_DOWN
         enable = f"pwl(0 0 10u {{vddd}} {down:g} {{vddd}} {down + 5e-9:g} 0 {up:g} 0 {up + 5e-9:g} {{vddd}})"
-        bias = "Vbias bias_supply vss pwl(0 0 10u {vdd})\nIbias bias_supply ibias dc 1u"
+        bias = f"Vbias bias_supply vss pwl(0 0 10u {{vdd}})\nIbias bias_supply ibias dc {current}"
     return f"""
 * SUPPLIES AND BIAS
 {ground}
@@ -354,14 +355,14 @@ Xdut in out ibias clk rst_n en code4 code3 code2 code1 code0 done vdd vddd vss b
 """
 
 
-def reference_harness():
+def reference_harness(bias_scale=1.0):
     """The plain active-RC filter of equal capacitance, alone, with ground at mid-supply."""
-    return """
-Vss vss 0 {-vdd/2}
-Vdd vdd vss {vdd}
-Vcm vcm vss {vdd/2}
-Ibias vdd ibias dc 1u
-Vsrc source vss {vdd/2} ac 1
+    return f"""
+Vss vss 0 {{-vdd/2}}
+Vdd vdd vss {{vdd}}
+Vcm vcm vss {{vdd/2}}
+Ibias vdd ibias dc {bias_scale:g}u
+Vsrc source vss {{vdd/2}} ac 1
 Rsrc source in 10k
 Cload out vss 20p
 Rload out vss 1meg
@@ -485,6 +486,8 @@ def measure(environment):
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vdd, vddd = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"])
     kelvin = float(environment["SIGNOFF_TEMP"]) + 273.15
+    # Records of the bias range run with --at ibias_scale=N
+    bias_scale = float(environment.get("SIGNOFF_IBIAS_SCALE", "1"))
     corner = not environment.get("SIGNOFF_SEED")
     # Record runs outside CI ask for the noise of each mismatch sample too.
     noise = corner or environment.get("BRIL_SAMPLE_NOISE") == "1"
@@ -496,14 +499,14 @@ def measure(environment):
     # sample calibrates only what sets its code.
     end = POWER_DOWN_END if corner else RESET_RELEASE + CALIBRATION_WINDOW * CLOCK_PERIOD
     calibrated = levels if corner else truncated(levels, CALIBRATION_PREFIX)
-    run_ngspice(folder, "transient", deck(header, netlist, calibrated, cosim, transient_body(end, corner), harness(True, corner)))
+    run_ngspice(folder, "transient", deck(header, netlist, calibrated, cosim, transient_body(end, corner), harness(True, corner, bias_scale)))
     wave = read_table(folder / "transient.txt")
     cycles, toggles, code = calibration(wave, vdd, vddd)
     last = POWER_DOWN[0] if corner else wave["time"][-1]
     settled = [average(wave["time"], wave[f"v({probe})"], last - PROBE_WINDOW, last) for probe in MISMATCH_PROBES]
 
     # CODE HELD
-    text = run_ngspice(folder, "held", deck(header, netlist, levels, held_controller(code), held_body(noise), harness(False)))
+    text = run_ngspice(folder, "held", deck(header, netlist, levels, held_controller(code), held_body(noise), harness(False, bias_scale=bias_scale)))
     same_draw(settled, text)
     response = read_table(folder / "ac.txt")
     gain = passband_gain_db(response["frequency"], response["gain_db"])
@@ -520,7 +523,7 @@ def measure(environment):
     if not corner:
         return {"fc_hz": fc, "code": code, "gain_db": gain, "vn_uv": vn * 1e6, "idd_ua": idd * 1e6} | groups
     reference_text = run_ngspice(folder, "reference", deck(header, netlist, level_text(root, (REFERENCE,)), "",
-                                                          reference_body(), reference_harness()))
+                                                          reference_body(), reference_harness(bias_scale)))
     reference = logged(reference_text, "reference_total")
 
     works = int(cycles <= 200 and abs(gain) <= 0.5 and abs(fc - 100) <= 10)
