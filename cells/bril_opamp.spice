@@ -9,15 +9,48 @@ XMB3B mb3a nb mb3b vss sg13_hv_nmos w=10u l=10u ng=1
 XMB3C mb3b nb sb vss sg13_hv_nmos w=10u l=10u ng=1
 XRB sb vss vss rhigh w=1u l=105.9u  $ 150 kOhm, as each sink unit
 
+* TAIL REFERENCE
+* The tail is mirrored from a copy of a sink unit, so that at power-up the input
+* pair can't put more current into gn than the sinks, whose gates charge slowly
+* on ib, can take out. Fed from ib, the tail drove gn1 to 1.8 V while nb rose,
+* and the output pair carried 1.6 mA for tens of microseconds.
+XMTRA tb nb mtra vss sg13_hv_nmos w=10u l=10u ng=1
+XMTRB mtra nb mtrb vss sg13_hv_nmos w=10u l=10u ng=1
+XMTRC mtrb nb str vss sg13_hv_nmos w=10u l=10u ng=1
+XRTR str vss vss rhigh w=1u l=105.9u
+XMTD tb tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+
+* START-UP HOLD
+* A copy of two sink units against one ib: hold stays high, and the output-pair
+* gates stay off, until the sinks carry half their current. While nb still rose,
+* out followed vcm up through the supply ramp and the Miller capacitors lifted
+* gn1 with it, so the output pair conducted from both sides.
+XMDA1 hold nb mda1 vss sg13_hv_nmos w=10u l=10u ng=1
+XMDB1 mda1 nb mdb1 vss sg13_hv_nmos w=10u l=10u ng=1
+XMDC1 mdb1 nb sd vss sg13_hv_nmos w=10u l=10u ng=1
+XMDA2 hold nb mda2 vss sg13_hv_nmos w=10u l=10u ng=1
+XMDB2 mda2 nb mdb2 vss sg13_hv_nmos w=10u l=10u ng=1
+XMDC2 mdb2 nb sd vss sg13_hv_nmos w=10u l=10u ng=1
+XRD1 sd vss vss rhigh w=1u l=105.9u
+XRD2 sd vss vss rhigh w=1u l=105.9u
+XMDP hold ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMHI holdb hold vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMHP holdb ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMHN gn hold vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMHPP gp holdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+* the class-AB pair too, or it conducts between the two held gates
+XMHAN vabn hold vss vss sg13_hv_nmos w=1u l=1u ng=1
+XMHAP vabp holdb vdd vdd sg13_hv_pmos w=1u l=1u ng=1
+
 * TAIL, 8 ib
-XMT1 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
-XMT2 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
-XMT3 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
-XMT4 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
-XMT5 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
-XMT6 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
-XMT7 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
-XMT8 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT1 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT2 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT3 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT4 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT5 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT6 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT7 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
+XMT8 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
 
 * INPUT PAIR
 XM1A na inn tail tail sg13_hv_pmos w=100u l=10u ng=10

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Calibrates the whole IP in a transient, then measures it with the code held on the same netlist."""
+import bisect
 import math
 import os
 import re
@@ -52,6 +53,9 @@ POWER_DOWN_END = 17e-3
 ACTIVE_WINDOW = (7.8e-3, 8e-3)
 DOWN_WINDOW = (8.3e-3, 8.5e-3)
 RETURN_BAND = 0.01  # V
+# The vdd current of power-up and of en's return is judged as 1 us means, which
+# leave out the nanosecond edges of the calibration logic.
+SURGE_WINDOW = 1e-6
 DONE_HELD_FROM = 1e-3
 # Steps of up to 25 us read the return within 0.01 ms of steps of up to 10 us
 # (1.130 against 1.138 ms at tt, in the power-down deck of an earlier cut).
@@ -123,6 +127,46 @@ def average(times, values, start, stop):
     points.append((stop, value_at(times, values, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
+
+
+def integrator(times, values):
+    """The running integral of a waveform by the trapezoid rule, as a function of time."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasurementError("waveform is empty or its columns differ in length")
+    integral = [0.0]
+    for index in range(1, len(times)):
+        integral.append(integral[-1] + (times[index] - times[index - 1]) * (values[index] + values[index - 1]) / 2)
+
+    def integral_at(when):
+        index = bisect.bisect_left(times, when)
+        if index == 0:
+            return 0.0
+        if index == len(times):
+            return integral[-1]
+        span = times[index] - times[index - 1]
+        share = (when - times[index - 1]) / span if span else 0.0
+        level = values[index - 1] + share * (values[index] - values[index - 1])
+        return integral[index - 1] + (when - times[index - 1]) * (values[index - 1] + level) / 2
+
+    return integral_at
+
+
+def largest_mean(times, values, window):
+    """The largest mean of a waveform over any window of the given length, and where that window starts.
+
+    Windows start or end at each time point of the waveform.
+    """
+    integral_at = integrator(times, values)
+    if not 0 < window <= times[-1] - times[0]:
+        raise MeasurementError(f"a window of {window:g} s does not fit in the waveform")
+    best = None
+    for time in times:
+        for start in (time, time - window):
+            if times[0] <= start and start + window <= times[-1]:
+                mean = (integral_at(start + window) - integral_at(start)) / window
+                if best is None or mean > best[0]:
+                    best = (mean, start)
+    return best
 
 
 def code_from_bits(levels, threshold):
@@ -464,7 +508,9 @@ def power_down(wave, vddd):
              for when in (down - PROBE_WINDOW, up - PROBE_WINDOW, time[-1])]
     done_low = min(value for when, value in zip(time, wave["v(done)"]) if when >= DONE_HELD_FROM)
     level = value_at(time, wave["v(out)"], down)
+    surge, surge_at = largest_mean(time, [-current for current in wave["i(vdd)"]], SURGE_WINDOW)
     return {"idd_on_ua": average(time, supply, *ACTIVE_WINDOW) * 1e6,
+            "idd_surge_ma": surge * 1e3, "idd_surge_at_us": surge_at * 1e6,
             "idd_pd_ua": average(time, supply, *DOWN_WINDOW) * 1e6,
             "code_change": abs(codes[1] - codes[0]) + abs(codes[2] - codes[0]),
             "done_held": int(done_low > vddd / 2),

@@ -262,3 +262,44 @@ def test_power_down_sees_a_code_that_moves_and_done_that_drops():
     assert figures["code_change"] == 1
     assert figures["done_held"] == 0
 
+
+
+# LARGEST 1 US MEAN
+
+def pulse(start, width, height, end=20e-6, step=0.05e-6):
+    times = [index * step for index in range(int(end / step) + 1)]
+    values = [height if start <= time < start + width else 0.0 for time in times]
+    return times, values
+
+
+def test_largest_mean_of_a_wide_pulse_is_its_height():
+    times, values = pulse(5e-6, 3e-6, 2e-3)
+    mean, start = trim.largest_mean(times, values, 1e-6)
+    assert mean == pytest.approx(2e-3, rel=1e-6)
+    assert 5e-6 - 1e-9 <= start <= 7e-6
+
+
+def test_largest_mean_of_a_narrow_pulse_is_its_charge_over_the_window():
+    times, values = pulse(5e-6, 0.2e-6, 2e-3)
+    mean, _ = trim.largest_mean(times, values, 1e-6)
+    assert mean == pytest.approx(0.4e-3, rel=0.05)
+
+
+def test_largest_mean_picks_the_larger_of_two_pulses_in_both_orders():
+    early = pulse(3e-6, 2e-6, 1e-3)
+    late = pulse(12e-6, 2e-6, 1.5e-3)
+    first = [a + b for a, b in zip(early[1], late[1])]
+    mean, start = trim.largest_mean(early[0], first, 1e-6)
+    assert mean == pytest.approx(1.5e-3, rel=1e-6) and start > 10e-6
+    swapped = [a + b for a, b in zip(pulse(3e-6, 2e-6, 1.5e-3)[1], pulse(12e-6, 2e-6, 1e-3)[1])]
+    mean, start = trim.largest_mean(early[0], swapped, 1e-6)
+    assert mean == pytest.approx(1.5e-3, rel=1e-6) and start < 6e-6
+
+
+def test_largest_mean_fails_on_a_short_or_garbled_waveform():
+    with pytest.raises(trim.MeasurementError):
+        trim.largest_mean([0, 0.5e-6], [1, 1], 1e-6)
+    with pytest.raises(trim.MeasurementError):
+        trim.largest_mean([0, 1e-6, 2e-6], [1, 1], 1e-6)
+    with pytest.raises(trim.MeasurementError):
+        trim.largest_mean([], [], 1e-6)
