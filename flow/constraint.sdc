@@ -12,8 +12,7 @@ set_load 0.01 [all_outputs]
 # leaves 500 ns of setup and of hold (recovery and removal on rst_n) and keeps
 # the paths in repair rather than behind a false path.
 # cmp is read only at the decision, two cycles after the replica charge stops.
-# en is sampled by the two-flop synchronizer, parks the sequence at the next
-# gated edge and gates cal_en without a register.
+# en is read by the two-flop synchronizer alone.
 # rst_n can be released at any time. In the cycle after release only the
 # synchronizer's first stage can change, so a release near an edge is harmless.
 set_input_delay [expr {$clk_period / 2}] -clock clk [get_ports {cmp en rst_n}]

@@ -2,7 +2,11 @@
 
 `timescale 1ns / 1ps
 
-module bril_model (
+module bril_model #(
+    // en reaches the controller this late (ns), a stand-in for the setup window of
+    // its flops: an edge that follows en's fall by less than this still sees en high.
+    parameter real EN_SETUP = 0.0
+) (
     input  real        in,     // V, around vdd/2
     output real        out,    // V
     input  logic       clk,
@@ -104,11 +108,14 @@ module bril_model (
 
   // CONTROLLER
   logic cmp, chg_start, chg_stop, dis, cal_en, gclk;
+  logic controller_en;
+
+  assign #(EN_SETUP) controller_en = en;
 
   bril_ctrl controller (
       .clk      (clk),
       .rst_n    (rst_n),
-      .en       (en),
+      .en       (controller_en),
       .cmp      (cmp),
       .code     (code),
       .done     (done),
@@ -154,10 +161,28 @@ module bril_model (
 
   // COMPARATOR
   // 1 while the held replica lies above the threshold, that is while the replica is short.
-  // Off, it holds its output low.
-  initial cmp = 1'b0;
+  // Off, it holds its output low. Its bias follows the en pin through a level shifter,
+  // not cal_en, so with en low and cal_en still high it has none and its output can't be
+  // trusted. The model then draws the output at random, at once and on every falling
+  // clock edge, so that no decision edge shares a time step with a draw.
+  integer bias_seed;
+  integer draw;
 
-  always @(replica or cal_en) cmp <= #(cmp_delay * 1e9) cal_en && (replica > vth_ratio * vdd + cmp_offset);
+  initial begin
+    cmp = 1'b0;
+    bias_seed = 7;
+  end
+
+  task automatic unbiased;
+    draw = $random(bias_seed);
+    cmp = draw[0];
+  endtask
+
+  always @(replica or cal_en or en)
+    if (cal_en && !en) unbiased();
+    else cmp <= #(cmp_delay * 1e9) cal_en && (replica > vth_ratio * vdd + cmp_offset);
+
+  always @(negedge clk) if (cal_en && !en) unbiased();
 
   // FILTER
   // Exact zero-order-hold update of tau dv/dt = gain (in - vdd/2) + n_lp - v, with the

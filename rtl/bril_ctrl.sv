@@ -18,6 +18,7 @@ module bril_ctrl (
 
   localparam logic [4:0] CODE_RESET = 5'd14;
   localparam int SETTLE_CYCLES = 32;
+  localparam int CONFIRM_CYCLES = 3;
 
   // STEP PHASES
   // Each edge below ends the phase of that number: a 3-cycle discharge,
@@ -28,21 +29,23 @@ module bril_ctrl (
   localparam logic [3:0] PHASE_HOLD = 4'd6;
   localparam logic [3:0] PHASE_DECIDE = 4'd8;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     IDLE,
     SETTLE,
     STEP,
+    CONFIRM,
     FINISHED
   } state_t;
 
   state_t     state;
-  logic [5:0] count;  // settle cycles, then step phase
+  logic [5:0] count;  // settle cycles, step phase, then confirm cycles
   logic [4:0] trial;  // one-hot bit under test
   logic [1:0] en_sync;
   logic       gate_enable;
   logic       comparator_on;
 
   // ENABLE SYNCHRONIZER
+  // The only reader of en, so the sequence, cal_en and done see it a clock late.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) en_sync <= 2'b00;
     else en_sync <= {en_sync[0], en};
@@ -59,17 +62,15 @@ module bril_ctrl (
       .gclk  (gclk)
   );
 
-  // The comparator and divider drop with en at once, without waiting for the
-  // synchronizer, because the clock may already be stopped.
-  assign cal_en = comparator_on & en;
+  assign cal_en = comparator_on;
 
   // SEQUENCE
   // chg_start always falls while chg_stop is high, and chg_stop falls only
   // once chg_start is low, because the replica charges on start and not stop.
-  // The first gated edge that finds en low parks the sequence without waiting for
-  // the synchronizer, because cal_en has already turned the comparator off and a
-  // decision on that edge would read it. Like any asynchronous input, en falling
-  // within a setup time of the edge can leave that edge half taken.
+  // The comparator's bias dies with the en pin itself, so until the edge that parks
+  // the sequence the steps may run on a dying comparator. Those bits are taken again
+  // after the restart. The last one counts only once the synchronizer has shown en
+  // still high on the edge after the decision, which it does on the third (CONFIRM).
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       state         <= IDLE;
@@ -80,7 +81,7 @@ module bril_ctrl (
       chg_stop      <= 1'b0;
       dis           <= 1'b1;
       comparator_on <= 1'b0;
-    end else if ((!en || !en_sync[1]) && state != FINISHED) begin
+    end else if (!en_sync[1] && state != FINISHED) begin
       state         <= IDLE;
       count         <= '0;
       chg_start     <= 1'b0;
@@ -119,7 +120,7 @@ module bril_ctrl (
               trial     <= trial >> 1;
               code      <= (cmp ? code : code & ~trial) | (trial >> 1);
               if (trial[0]) begin
-                state         <= FINISHED;
+                state         <= CONFIRM;
                 comparator_on <= 1'b0;
               end
             end
@@ -127,13 +128,18 @@ module bril_ctrl (
           endcase
         end
 
+        CONFIRM: begin
+          count <= count + 1'b1;
+          if (count == CONFIRM_CYCLES - 1) state <= FINISHED;
+        end
+
         default: ;
       endcase
     end
 
   // DONE
-  // done is clocked by the free-running clock, one cycle after the last
-  // decision, when the gated clock has already stopped low.
+  // done is clocked by the free-running clock, one cycle after the confirmation,
+  // when the gated clock has already stopped low.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) done <= 1'b0;
     else done <= (state == FINISHED);

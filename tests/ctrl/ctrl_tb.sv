@@ -15,6 +15,7 @@ module ctrl_tb;
   localparam int DISCHARGE_CYCLES = 3;
   localparam int CHARGE_CYCLES = 4;
   localparam int COMPARE_CYCLES = 2;
+  localparam int CONFIRM_CYCLES = 3;      // last decision to the edge that finishes
   localparam int BITS = 5;
   localparam int SEGMENT_UNITS = 48;      // R_seg = (48 + code) R_u
   localparam real MARGIN = 0.002;         // replica tau either side of the threshold
@@ -22,6 +23,10 @@ module ctrl_tb;
   // en to a parked or restarted controller: two synchronizer stages and one edge
   localparam int PARK_CYCLES = 3;
   localparam int RETURN_CYCLES = 3;
+
+  // The model lets en reach the controller this late, a setup window widened from the
+  // flops' own so that the en sweep's 50 ns steps land in it.
+  localparam real EN_SETUP = 100.0;  // ns
 
   real filter_in = 1.65;
   real filter_out;
@@ -31,7 +36,7 @@ module ctrl_tb;
   logic [4:0] code;
   logic done;
 
-  bril_model dut (
+  bril_model #(.EN_SETUP(EN_SETUP)) dut (
       .in   (filter_in),
       .out  (filter_out),
       .clk  (clk),
@@ -151,7 +156,7 @@ module ctrl_tb;
     dis_fell = last_dis === 1'b1 && dis === 1'b0;
     step = $sformatf("target %0d, bit %0d", target, BITS - 1 - bits_decided);
 
-    if (bits_decided < BITS && gclk !== 1'b1) missed_gclk++;
+    if ((bits_decided < BITS || cycle <= decision + CONFIRM_CYCLES) && gclk !== 1'b1) missed_gclk++;
 
     // settle
     if (code !== last_code && charges == 0 && bits_decided == 0)
@@ -209,9 +214,9 @@ module ctrl_tb;
 
     // done
     if (done !== last_done) begin
-      check(done === 1'b1 && bits_decided == BITS && cycle == decision + 1,
+      check(done === 1'b1 && bits_decided == BITS && cycle == decision + CONFIRM_CYCLES + 1,
             $sformatf("%s: done moves to %b %0d cycles after the last decision", step, done, cycle - decision));
-      check(gclk === 1'b0 && gclk_rise_cycle == decision, {step, ": gated clock stopped low before done"});
+      check(gclk === 1'b0 && gclk_rise_cycle == decision + CONFIRM_CYCLES, {step, ": gated clock stopped low before done"});
       check(missed_gclk == 0, $sformatf("%s: gated clock missed %0d cycles", step, missed_gclk));
       check(strays == 0, $sformatf("%s: %0d stray output edges during the calibration", step, strays));
       following = 1'b0;
@@ -368,6 +373,8 @@ module ctrl_tb;
   endtask
 
   // ENABLE
+  // en reaches the sequence through the synchronizer, so steps may go on until the
+  // edge that parks it, and only from there on must everything stay still.
   task automatic enable_case(input phase_t phase, input int step, input bit late);
     string label;
     int codes, dones, starts, stops_before, dis_before, gclk_before, waited, back;
@@ -375,25 +382,24 @@ module ctrl_tb;
     aim(21);
     reset_pulse();
     inside_phase(phase, step, late);
-    codes = code_moves;
     dones = done_moves;
-    starts = start_rises;
-    stops_before = stop_rises;
-    dis_before = dis_falls;
     en = 1'b0;
-    #1;
-    check(cal_en === 1'b0, {label, ": cal_en falls with en at once"});
 
     after_edges(PARK_CYCLES);
     check(chg_start === 1'b0 && dis === 1'b1 && cal_en === 1'b0, {label, ": parked with C_r discharged"});
+    codes = code_moves;
+    starts = start_rises;
+    stops_before = stop_rises;
+    dis_before = dis_falls;
     @(negedge clk);
     #1;
     gclk_before = gclk_edges;
     after_edges(10);
     check(gclk_edges == gclk_before, {label, ": gated clock stopped while en is low"});
-    check(code_moves == codes && done_moves == dones && done === 1'b0, {label, ": code and done kept while en is low"});
+    check(code_moves == codes, {label, ": code kept once parked"});
+    check(done_moves == dones && done === 1'b0, {label, ": done kept low while en is low"});
     check(start_rises == starts && stop_rises == stops_before && dis_falls == dis_before,
-          {label, ": no step after en falls"});
+          {label, ": no step once parked"});
 
     @(negedge clk);
     en = 1'b1;
@@ -408,24 +414,38 @@ module ctrl_tb;
     check_still(10, label);
   endtask
 
-  // The last decision was taken with the comparator on, so the calibration is
-  // complete, done rises as usual and en returning starts nothing.
-  task automatic enable_after_last_decision;
+  // en falling half a cycle after the last decision reaches the synchronizer on the
+  // next edge, so the decision is not confirmed, and the controller parks and
+  // calibrates again when en returns. A cycle later the confirming sample is already
+  // taken, so done rises as usual and en returning starts nothing.
+  task automatic enable_after_last_decision(input int after);
     string label;
-    int moves_before;
-    label = "en low after the last decision";
+    int opening, moves_before;
+    label = $sformatf("en low %0d.5 cycles after the last decision", after);
     aim(21);
     reset_pulse();
-    inside_phase(DISCHARGE, BITS, 1'b0);
+    phase_opening(DISCHARGE, BITS, opening);
+    falling_edge_of(opening + after);
     en = 1'b0;
-    after_edges(1);
-    check(done === 1'b1 && code === target && cycle == decision + 1, {label, ": done one cycle after the decision"});
-    moves_before = moves;
-    after_edges(10);
-    @(negedge clk);
-    en = 1'b1;
-    after_edges(20);
-    check(moves == moves_before && done === 1'b1 && code === target, {label, ": nothing moves after done"});
+    while (cycle < opening + CONFIRM_CYCLES + 1) @(posedge clk);
+    #(LOOK);
+    if (after == 0) begin
+      check(done === 1'b0 && cal_en === 1'b0 && dis === 1'b1, {label, ": parked, done low"});
+      after_edges(10);
+      check(done === 1'b0, {label, ": done low while en is low"});
+      @(negedge clk);
+      en = 1'b1;
+      wait_done(cycle, label);
+      check_still(10, label);
+    end else begin
+      check(done === 1'b1 && code === target, {label, ": done after the confirmation"});
+      moves_before = moves;
+      after_edges(10);
+      @(negedge clk);
+      en = 1'b1;
+      after_edges(20);
+      check(moves == moves_before && done === 1'b1 && code === target, {label, ": nothing moves after done"});
+    end
   endtask
 
   task automatic enable_after_done;
@@ -441,6 +461,70 @@ module ctrl_tb;
     en = 1'b1;
     after_edges(20);
     check(moves == moves_before && done === 1'b1 && code === target, "en back after done: no new calibration");
+  endtask
+
+  // EN ACROSS THE LAST DECISION
+  // en falls in steps from a period before the edge of the last decision to a period
+  // after it. done may rise only once every decision since reset was taken before en
+  // fell, or after it returned, and the calibration must end at the target.
+  localparam real SWEEP_STEP = 50.0;  // ns
+  localparam real SWEEP_SPAN = 1025.0;  // ns either side of the edge, off the half-period grid
+  localparam int LOW_CYCLES = 10;
+
+  real en_fell_at = -1.0;  // ns, armed by the sweep only
+  real en_rose_at = -1.0;
+  real decided_at;  // ns, last rising edge of dis
+  int last_decision_cycles;  // from reset release
+  int sweep_points = 0;
+  int sweep_misses = 0;
+
+  always @(posedge dis) decided_at = $realtime;
+
+  always @(posedge done)
+    if (en_fell_at >= 0.0) begin
+      check(decided_at < en_fell_at || (en_rose_at >= 0.0 && decided_at > en_rose_at),
+            $sformatf("en sweep: done rises after a decision %0.0f ns after en fell", decided_at - en_fell_at));
+      check(code === target, $sformatf("en sweep: done rises with code %0d, expected %0d", code, target));
+    end
+
+  task automatic sweep_case(input logic [4:0] value, input real offset);
+    string label;
+    int failures_before;
+    real edge_at;
+    label = $sformatf("en low %0.0f ns from the last decision, target %0d", offset, value);
+    failures_before = failures;
+    aim(value);
+    reset_pulse();
+    while (cycle < release_cycle + last_decision_cycles - 2) @(posedge clk);
+    edge_at = $realtime + 2 * PERIOD;
+    #(edge_at + offset - $realtime);
+    en_rose_at = -1.0;
+    en_fell_at = $realtime;
+    en = 1'b0;
+
+    after_edges(LOW_CYCLES);
+    if (offset > 0.0)
+      check(decided_at > edge_at - SAMPLE && decided_at < edge_at + SAMPLE, {label, ": the swept edge is the last decision"});
+    @(negedge clk);
+    en = 1'b1;
+    en_rose_at = $realtime;
+    wait_done(cycle, label);
+    check_still(10, label);
+    en_fell_at = -1.0;
+
+    sweep_points++;
+    if (failures != failures_before) sweep_misses++;
+  endtask
+
+  task automatic enable_sweep;
+    aim(21);
+    calibrate("before the en sweep");
+    last_decision_cycles = decision - release_cycle;
+    for (real offset = -SWEEP_SPAN; offset <= SWEEP_SPAN; offset += SWEEP_STEP) begin
+      sweep_case(21, offset);
+      sweep_case(10, offset);
+    end
+    $display("en sweep: %0d points, %0d with failures", sweep_points, sweep_misses);
   endtask
 
   // RESET
@@ -563,8 +647,10 @@ module ctrl_tb;
         enable_case(CHARGE, step, late);
         enable_case(HOLD, step, late);
       end
-    enable_after_last_decision();
+    enable_after_last_decision(0);
+    enable_after_last_decision(1);
     enable_after_done();
+    enable_sweep();
 
     // rst_n low during calibration and after done
     reset_case(SETTLE, 0, 1'b1, 1'b0);

@@ -45,5 +45,6 @@ unknown="$(sed -n 's/^reset test: [0-9][0-9]* samples, \([0-9][0-9]*\) unknown o
 
 echo "$bench_line"
 echo "$reset_line"
+grep -h "^en sweep: " ctrl_tb.log
 echo "failures = $failures"
 echo "unknown_outputs = $unknown"
