@@ -72,8 +72,9 @@ meas tran window_off when v(xcal.xrep.chg)=vha fall=5
 let window_error = (window_off - window_on - 4e-6)*1e9
 echo "window_error_ns = $&window_error"
 
-* Replica over threshold 50 ns before each deciding edge, bit 4 first
-let t_last = floor((t_done - 0.5e-6)/1e-6)*1e-6 - 0.5e-6 - 50e-9
+* Replica over threshold 50 ns before each deciding edge, bit 4 first. done
+* rises four cycles after the last one.
+let t_last = floor((t_done - 0.5e-6)/1e-6)*1e-6 - 3.5e-6 - 50e-9
 let dcr = v(xcal.cr) - v(xcal.vth)
 let t_bit4 = t_last - 36e-6
 let t_bit3 = t_last - 27e-6

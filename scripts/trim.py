@@ -11,9 +11,9 @@ BOLTZMANN = 1.380649e-23
 FILTER_CAPACITANCE = 50e-12
 CLOCK_PERIOD = 1e-6
 CYCLES_AFTER_DONE = 20
-# The controller is done 81 cycles after reset; the window holds the 20 cycles
+# The controller is done 84 cycles after reset; the window holds the 20 cycles
 # watched after done and 4 to spare. Reset is released once the supplies have ramped.
-CALIBRATION_WINDOW = 105
+CALIBRATION_WINDOW = 108
 RESET_RELEASE = 12e-6
 LEVELS = ("cells/bril_filter.spice", "cells/bril_cal.spice", "cells/bril.spice")
 REFERENCE = "cells/bril_reference.spice"
@@ -46,7 +46,7 @@ IDLE_WINDOW = (10e-6, 20e-6)
 # with tau = 1.6 ms after calibration, so en falls about 5 tau after done, when out
 # lies within about 1 mV of its final level, and returns 0.5 ms later. The record
 # ends 8.5 ms after en rises, half a millisecond past the return bound of 5 tau.
-CLOCK_BURST = 120
+CLOCK_BURST = 123
 POWER_DOWN = (8e-3, 8.5e-3)
 POWER_DOWN_END = 17e-3
 ACTIVE_WINDOW = (7.8e-3, 8e-3)
