@@ -75,13 +75,13 @@ Outside CI, `make crossings` ran the benches at the 16 crossings of ss and ff tr
 
 ## Calibration
 
-Calibration runs once after rst_n rises with en high, and takes 80 clock cycles at 1 MHz (trim bench at all three corners, CI run of 2026-12-24 on commit 5232e63).
+Calibration runs once after rst_n rises with en high, and takes 83 clock cycles at 1 MHz (trim bench at tt, run of 2026-12-24 in build/run/trim_tt).
 
 | Phase | Cycles | What happens |
 |---|---|---|
 | settle | 34 | en passes its two-stage synchronizer, then bias and comparator settle for 32 cycles with the comparator and divider on (cal_en high) |
 | each of 5 bits, bit 4 first | 9 | 3 cycles of C_r discharge, exactly 4 cycles of charge from chg_start rising to chg_stop rising, 2 cycles of hold, then the decision |
-| end | 1 | on the last decision the clock gate closes and the comparator, divider and replica turn off; done rises one cycle later, once the gated clock has stopped low |
+| end | 4 | on the last decision the comparator, divider and replica turn off. Three edges later the synchronizer has shown en still high on the edge after the decision, and the clock gate closes. done rises one cycle after that, once the gated clock has stopped low |
 
 The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short. The result therefore truncates toward a shorter tau, so the threshold sits half an LSB and the nominal mirror-pole shift away from the ideal replica to centre the trimmed cutoff. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner, CI run on commit 5232e63).
 
@@ -95,9 +95,9 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 |---|---|
 | power-up | supplies ramp with rst_n low; the analog part starts from the 1 uA bias; code is 14 and done is low |
 | rst_n low | code goes to 14 and done to 0; the gated clock is held low |
-| rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done one cycle after the last decision |
+| rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done four cycles after the last decision |
 | en low | bias and vcm off, supply current 0.007 uA at tt and 0.031 uA at ff_hot (CI run on commit 5232e63); code and done are kept and the clock gate closes |
-| en low during calibration | calibration stops at the next clock edge; it restarts from the first bit when en returns |
+| en low during calibration | calibration stops on the third clock edge after en falls, where the comparator and divider turn off, and restarts from the settle when en returns. The last decision is dropped, and done stays low, unless en was still high on the next clock edge |
 | en returning after done | the code is held, and out returns within 10 mV of its level in 1.12 ms at most (CI run on commit 5232e63) |
 | after done | code held, clock gated, comparator, divider and replica off, C_r discharged |
 
@@ -135,8 +135,8 @@ The drawn core packs at 1.59 times its device footprints, which gives about 0.34
 
 - Supplies: vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, both referred to vss. Hold rst_n low until both supplies and ibias are up; the benches ramp them in 10 us and release rst_n 2 us later.
 - Bias: 1 uA into ibias from the chip's reference. With en low the current may keep flowing, and the pin then draws it into vss.
-- Clock: 1 MHz at vddd levels, needed only from the release of rst_n until done (80 cycles). A faster clock shortens the charge window and moves the code, so the frequency must stay at 1 MHz within the cutoff budget (1% of clock period is about 1% of cutoff).
-- Reset and enable: rst_n is asynchronous and starts a calibration when it rises with en high. en may fall at any time. After done the code is kept through any number of power-downs, and a new calibration needs rst_n.
+- Clock: 1 MHz at vddd levels, needed only from the release of rst_n until done (83 cycles). A faster clock shortens the charge window and moves the code, so the frequency must stay at 1 MHz within the cutoff budget (1% of clock period is about 1% of cutoff).
+- Reset and enable: rst_n is asynchronous and starts a calibration when it rises with en high. en may fall at any time. During calibration the clock must run for three more cycles after it falls, so that the controller parks and turns the comparator and divider off. After done the code is kept through any number of power-downs, and a new calibration needs rst_n.
 - Signal: the filter inverts about its own mid-supply (vcm = vdd/2), so out sits at vdd - in at DC. Keep the input within vdd/2 +- 1 V and load out with at most 20 pF and no less than 1 MOhm.
 - Logic levels: code and done come from the vddd domain and are static after done.
 

@@ -101,6 +101,10 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The self-checking bench found that the sequence ran on for the two synchronizer cycles after en fell, while cal_en had already turned the comparator off. A charge could start and a bit could be decided against the disabled comparator. With en falling in the hold of the last bit, calibration ended with done high and bit 0 cleared (code 20 instead of 21), and did not restart when en returned. The park condition now reads en itself as well as its synchronized copy, and the sequence with en high is unchanged. Like any asynchronous input, en falling within a setup time of a gated edge can leave that edge half taken. The next edge parks the sequence, so the case that remains is en falling within a setup window of the last decision, which can leave done high with a bit read from a comparator that was turning off.
 - An en pulse that no clock edge sees (shorter than a cycle, or while the clock is stopped) drops cal_en briefly and is otherwise not noticed, and a pulse that exactly one edge sees gives a one-cycle cal_en pulse before the restart. The bench does not test either case.
 - In synthesis the clock gate is the kit's sg13g2_lgcp_1, which has no reset. To match the behavioural latch, which is transparent in reset, the cell's clock is clk AND rst_n, so that its latch takes the low enable in reset and gclk stays low when rst_n rises with the clock high. The routed netlist passes the controller's bench and reset test with the kit's cell models (flow bench).
+- en falling within a setup time of the edge that decides the last bit could leave done high with a bit read from a comparator that was turning off (design review S3). The sequence parked on en itself as well as its synchronized copy, and cal_en was comparator_on AND en, so the deciding edge acted on an asynchronous input. en is now read by its synchronizer alone, and the sequence, cal_en and done see it two cycles late. The comparator's bias still dies with the en pin, so until the edge that parks the sequence the steps may read a comparator without bias. Those bits are taken again after the restart. The last decision counts only once the synchronizer shows en still high on the edge after it, which it does on the third edge (state CONFIRM), so done rises four cycles after the last decision and calibration takes 83 cycles instead of 80 (trim bench, tt, run of 2026-12-24 in build/run/trim_tt, which gave code 14, 99.75 Hz and no transitions after done).
+- The model's comparator followed cal_en alone, so it went low with en and no decision on a dying comparator could show. Its bias now follows the en pin, and with en low and cal_en still high its output is drawn at random. In a zero-delay simulation the old RTL read en at the deciding edge itself and was never caught, so the model lets en reach the controller late by EN_SETUP, the flops' setup window widened to 100 ns in the controller bench so that a 50 ns sweep lands in it.
+- The controller bench sweeps en's fall in 50 ns steps from 1025 ns before the last decision to 1025 ns after it, at codes 21 and 10, 84 points in all. On the old RTL with the new model and bench, 4 points failed: en falling 25 and 75 ns before the edge gave done with the last bit decided after en fell, and two of the four ended at codes 20 and 11 (scratch copy under /tmp, not kept). With EN_SETUP at 0 the same run passed every point. The new RTL passes all 84 (`make ctrl`, and the routed netlist in `make flow`). It parks and calibrates again when en falls up to 875 ns after the decision, and from 925 ns on done rises with the right code.
+- cal_en is now a register, so with en low and the clock stopped before the park edge the comparator and divider stay on until the clock returns. An en pulse that no clock edge sees no longer drops cal_en, but it still takes the comparator's bias away for its length, so a last decision taken during it still counts. Neither case was simulated.
 
 ## Controller flow
 - The flow's port buffering put a buffer on the gclk output, and the clock tree builder then took the gated net as already built and skipped it (CTS-0105), which left 22 registers without a tree. Only inputs are buffered now (`BUFFER_PORTS_ARGS = -inputs`).
