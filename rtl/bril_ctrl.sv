@@ -45,7 +45,7 @@ module bril_ctrl (
   logic       comparator_on;
 
   // ENABLE SYNCHRONIZER
-  // The only reader of en, so the sequence, cal_en and done see it a clock late.
+  // The only reader of en, so the sequence, cal_en and done see it two cycles late.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) en_sync <= 2'b00;
     else en_sync <= {en_sync[0], en};
