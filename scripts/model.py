@@ -343,7 +343,7 @@ def measure(environment):
     folder = Path(environment["SIGNOFF_DIR"])
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vdd, vddd = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDDD"])
-    cosim = (root / "cells/bril_ctrl_cosim.spice").read_text().replace("$ROOT", str(root))
+    cosim = trim.cosim_text(root, folder)
 
     # TRANSISTORS CALIBRATE
     trim.run_ngspice(folder, "calibration", calibration_deck(header, netlist, trim.level_text(root, ("cells/bril_cal.spice",)), cosim))

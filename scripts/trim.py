@@ -286,17 +286,92 @@ def truncated(text, stops):
     return "\n".join(lines)
 
 
+# CO-SIMULATION
+# Lines of an ngspice log that say the controller's co-simulator did not load. ngspice
+# 45 then runs on with the controller's outputs stuck low, or waits on Icarus forever.
+COSIM_FAILURES = (
+    r"Unable to open input file",
+    r"\.vvp:\d+: ",
+    r"VVP input file .* can not be run",
+    r"Icarus shim failed",
+    r"Cannot open shared library",
+    r"d_cosim failed to load",
+    r"no entry function in",
+    r"mismatched XSPICE/co-simulator \w+ counts",
+)
+LOG_POLL = 1.0  # s
+
+
+def cosim_text(root, folder, source="cells/bril_ctrl_cosim.spice"):
+    """The co-simulated controller's subcircuit, with each sim_args file linked into the run folder.
+
+    ngspice lower-cases every netlist line, sim_args included, so an absolute path with
+    capitals names no file. The link has a lower-case name relative to the run folder,
+    which is ngspice's working directory.
+    """
+    text = (root / source).read_text()
+
+    def linked(match):
+        controller = Path(match[1].replace("$ROOT", str(root)))
+        if not controller.is_file():
+            raise MeasurementError(f"the co-simulated controller {controller} is missing (make rtl)")
+        link = folder / controller.name.lower()
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(controller.resolve())
+        return f'sim_args=["{link.name}"]'
+
+    text, count = re.subn(r'sim_args=\["([^"]+)"\]', linked, text)
+    if not count:
+        raise MeasurementError(f"{source} names no controller in sim_args")
+    return text
+
+
+def cosim_failure(text):
+    """The first line of a log that says the co-simulator did not load, or None."""
+    for line in text.split("\n"):
+        if any(re.search(pattern, line) for pattern in COSIM_FAILURES):
+            return line.strip()
+    return None
+
+
 def run_ngspice(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log.unlink(missing_ok=True)
+
+    # Watch the log while ngspice runs, and stop it at the first co-simulator load
+    # failure rather than at signoff's time-out.
+    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    offset, failure = 0, None
+    try:
+        while failure is None:
+            try:
+                process.wait(timeout=LOG_POLL)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            if log.exists():
+                with log.open("rb") as handle:
+                    handle.seek(offset)
+                    chunk = handle.read()
+                failure = cosim_failure(chunk.decode(errors="replace"))
+                offset += chunk.rfind(b"\n") + 1
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
     text = log.read_text(errors="replace") if log.exists() else ""
+    failure = failure or cosim_failure(text)
+    if failure:
+        raise MeasurementError(f"the controller's co-simulator did not load in {path}: {failure}")
     bad = [line for line in text.split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|no such vector", line)]
-    if done.returncode or bad:
-        raise MeasurementError(f"ngspice failed on {path}: {bad[0] if bad else 'exit code ' + str(done.returncode)}")
+    if process.returncode or bad:
+        raise MeasurementError(f"ngspice failed on {path}: {bad[0] if bad else 'exit code ' + str(process.returncode)}")
     return text
 
 
@@ -492,7 +567,7 @@ def measure(environment):
     # Record runs outside CI ask for the noise of each mismatch sample too.
     noise = corner or environment.get("BRIL_SAMPLE_NOISE") == "1"
     levels = level_text(root)
-    cosim = (root / "cells/bril_ctrl_cosim.spice").read_text().replace("$ROOT", str(root))
+    cosim = cosim_text(root, folder)
 
     # CALIBRATION
     # A corner calibrates the whole IP and goes on into the power-down; a mismatch

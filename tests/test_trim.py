@@ -1,11 +1,17 @@
 import math
+import os
+import re
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
 
 
 def square_wave(period, cycles, high=1.2, step=10e-9):
@@ -262,3 +268,107 @@ def test_power_down_sees_a_code_that_moves_and_done_that_drops():
     assert figures["code_change"] == 1
     assert figures["done_held"] == 0
 
+
+# CO-SIMULATION
+
+def checkout(root, controller=True):
+    (root / "cells").mkdir(parents=True)
+    (root / "cells/bril_ctrl_cosim.spice").write_text((ROOT / "cells/bril_ctrl_cosim.spice").read_text())
+    if controller:
+        (root / "build/rtl").mkdir(parents=True)
+        (root / "build/rtl/bril_ctrl.vvp").write_text("#! vvp\n")
+
+
+def test_cosim_names_the_controller_without_capitals(tmp_path):
+    root = tmp_path / "BrilCaps/Main"
+    folder = root / "build/signoff/bril.sim.trim/spec/trim/TT"
+    checkout(root)
+    folder.mkdir(parents=True)
+    for _ in range(2):
+        text = trim.cosim_text(root, folder)
+        sim_args = re.findall(r'sim_args=\["([^"]+)"\]', text)
+        assert len(sim_args) == 1
+        assert sim_args[0] == sim_args[0].lower() and not Path(sim_args[0]).is_absolute()
+        assert (folder / sim_args[0]).resolve() == (root / "build/rtl/bril_ctrl.vvp").resolve()
+        assert "$ROOT" not in text and "d_cosim" in text and ".ends bril_ctrl_dig" in text
+
+
+def test_cosim_fails_on_a_missing_controller(tmp_path):
+    root, folder = tmp_path / "Main", tmp_path / "run"
+    checkout(root, controller=False)
+    folder.mkdir()
+    with pytest.raises(trim.MeasurementError, match="bril_ctrl.vvp"):
+        trim.cosim_text(root, folder)
+
+
+def test_cosim_fails_without_sim_args(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/bril_ctrl_cosim.spice").write_text(".subckt bril_ctrl_dig clk\n.ends bril_ctrl_dig\n")
+    with pytest.raises(trim.MeasurementError, match="sim_args"):
+        trim.cosim_text(tmp_path, tmp_path)
+
+
+def test_every_load_failure_is_caught():
+    lines = [line for line in (CASES / "cosim_load_failures.log").read_text().split("\n") if line.strip()]
+    assert len(lines) == 6
+    for line in lines:
+        assert trim.cosim_failure(f"Using SPARSE 1.3 as Direct Linear Solver\n{line}\n\nInitial Transient Solution\n") == line
+
+
+CLEAN_LOG = """
+Note: No compatibility mode selected!
+
+
+Circuit: * bril trim
+
+Reducing trtol to 1 for xspice 'A' devices
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+xdut.xcal.gclk                               0
+a.xdut.xcal.xctrl.aout#branch_1_10               0
+
+No. of Data Rows : 9489
+Note: Simulation executed from .control section
+"""
+
+
+def test_a_clean_log_passes():
+    assert trim.cosim_failure(CLEAN_LOG) is None
+
+
+def fake_ngspice(folder, log_text, then):
+    """An ngspice stand-in that writes a log and then either exits or sleeps."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat > \"$3\" <<'LOG'\n{log_text}LOG\n{then}\n")
+    script.chmod(0o755)
+
+
+def test_run_stops_ngspice_at_a_load_failure(tmp_path, monkeypatch):
+    failure = (CASES / "cosim_load_failures.log").read_text().split("\n")[0]
+    fake_ngspice(tmp_path / "bin", f"Circuit: * bril trim\n{failure}\n", "exec sleep 60")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    start = time.monotonic()
+    with pytest.raises(trim.MeasurementError, match="Unable to open input file"):
+        trim.run_ngspice(tmp_path, "transient", "* deck\n")
+    assert time.monotonic() - start < 10
+
+
+def test_run_checks_the_log_after_ngspice_ends(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", "Instance: a.x1.actrl   Message: d_cosim failed to load simulation binary ivlng.\n", "exit 0")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(trim.MeasurementError, match="did not load"):
+        trim.run_ngspice(tmp_path, "transient", "* deck\n")
+
+
+def test_run_returns_a_clean_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", CLEAN_LOG, "exit 0")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}{os.pathsep}{os.environ['PATH']}")
+    assert "No. of Data Rows" in trim.run_ngspice(tmp_path, "transient", "* deck\n")
