@@ -116,3 +116,31 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - The first run of the model command stopped because the .noise sweep, 20 points a decade from 0.5 Hz, ended at 9,976 Hz and missed the 10 kHz edge of the band (scratch run, tt). The sweep now runs to 20 kHz, and the band integral interpolates the density at both band edges, which a unit test on white noise had shown 0.1% low without it.
 - The model's nonlinearity is static, fitted to the DC transfer. Its THD at 1.0 Vpp and 20 Hz is about -80 dB, where the transistors give -65 dB (doc/model_records.md), so the model is not a THD predictor.
 - The first planted fault for the model, a narrow and long discharge switch in the replica (w = 0.3 um, l = 10 um), moved the transistors' code from 14 to only 15 at tt, which the cutoff row could not tell from a good circuit (scratch run of the model bench). The planted fault is now the PMOS half of the replica's charge switch driven by chg instead of chgb, which gave code 31 for the transistors and 22 for the model, 14.7% apart (model bench, tt, on a patched copy).
+
+## Checkout path
+ngspice lower-cases every netlist line, and the path in a d_cosim model's sim_args is no exception. The trim and model commands wrote the compiled controller's absolute path ($ROOT/build/rtl/bril_ctrl.vvp) into that line, so from a checkout with capitals in its path Icarus could not open its input. We reproduced it with the trim bench at tt from a clone of commit 567755a at /tmp/BrilCaps/Main, and its transient log read:
+
+```
+/tmp/brilcaps/main/build/rtl/bril_ctrl.vvp: Unable to open input file.
+Instance: a.xdut.xcal.xctrl.actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0.
+Instance: a.xdut.xcal.xctrl.actrl   Message: Warning: mismatched XSPICE/co-simulator output counts: 11/0.
+```
+
+ngspice treats these as warnings. The transient ran on with the controller's outputs held low until a 120 s time-out stopped it, and a small deck of the controller alone hung with no CPU time, as the review's run had. On that small deck a .vvp of plain text gave "bril_ctrl.vvp:1: syntax error" and the same count warnings, and a missing co-simulation library (simulation="ivlnone") gave "Cannot open shared library" and "d_cosim failed to load simulation binary", after which ngspice ran to the end and exited with 0.
+
+The fix is in the trim command, whose co-simulation text and ngspice runner the model command shares:
+- cells/bril_ctrl_cosim.spice still names the controller as $ROOT/build/rtl/bril_ctrl.vvp. cosim_text links each sim_args file into the run folder under its lower-case name and writes that bare name into sim_args. ngspice runs in the run folder, so the name resolves whatever capitals the folder's own path holds.
+- A missing controller fails before ngspice starts, with a message that names the file.
+- run_ngspice reads the new part of the log every second while ngspice runs, stops ngspice at the first co-simulator load message and fails the bench. It checks the whole log again after the run. The messages are those of Icarus (a missing or unreadable .vvp), of its shim, of d_cosim (library or entry function not found) and the port-count mismatch. tests/cases/cosim_load_failures.log holds the ones seen here.
+- With a .vvp of plain text the trim bench at tt now fails after 7 s, and with no .vvp after 4 s (signoff sim from a clone of commit 6989b2a at /tmp/BrilCaps/Fault).
+
+benches/cal.sp, a calibration deck of the first cut, includes the co-simulation, but no configuration, script or make target runs it, so it was left unchanged.
+
+We recorded both co-simulating benches from a fresh clone of commit 6989b2a at /tmp/BrilCaps/Main on 2026-12-24, after `make layout`. The runs shared the machine with each other and with two more simulations.
+
+| Run | works | code | fc_hz | vn_uv | Run time |
+|---|---|---|---|---|---|
+| `make trim` (trim bench at tt, no mismatch) | 1 | 14 | 99.75 | 8.56 | 8 min 24 s, the controller's build included |
+| model bench at tt, no mismatch | | 14, model and transistors | 99.80 model, 99.75 transistors | 8.67 model, 8.47 .noise | 3 min 55 s |
+
+The model bench gave a cutoff error of 0.042%, a noise error of 2.4% and a step error of 0.68%, the figures of README's results.
