@@ -11,24 +11,33 @@ import trim
 END = 115e-6
 LARGEST_STEP = 50e-9
 SETTLED_FROM = 10e-6
-# Ringing is read as the largest distance of a node from its own 1 us running mean,
-# which a slew of the node barely moves and an oscillation of tens of MHz sets.
-RIPPLE_WINDOW = 1e-6
-OUTPUT_BAND = 0.01  # V
+# Ringing is counted as turns of a node by more than 5 mV. A clean power-up turns a
+# few times as the hold releases, and an oscillation of some MHz turns hundreds of times.
+TURN_BAND = 0.005  # V
 A1_NODES = {"out": "out", "gp1": "xdut.xfilt.xpath.gp1", "gn1": "xdut.xfilt.xpath.gn1"}
 
 
-def ripple(times, values, window, start):
-    """Largest distance of a waveform from its mean over the window centred on each point after start."""
-    integral_at = trim.integrator(times, values)
-    if not times[0] <= start < times[-1] - window:
-        raise trim.MeasurementError("the ripple window lies outside the waveform")
-    largest = 0.0
+def reversals(times, values, band, start):
+    """Turns of a waveform after start by more than band from its last extreme, each as (time, extreme)."""
+    if len(times) != len(values) or len(times) < 2:
+        raise trim.MeasurementError("waveform is empty or its columns differ in length")
+    if not times[0] <= start < times[-1]:
+        raise trim.MeasurementError("the reversal count starts outside the waveform")
+    found, direction, extreme = [], 0, None
     for time, value in zip(times, values):
-        if start + window / 2 <= time <= times[-1] - window / 2:
-            mean = (integral_at(time + window / 2) - integral_at(time - window / 2)) / window
-            largest = max(largest, abs(value - mean))
-    return largest
+        if time < start:
+            continue
+        if extreme is None:
+            extreme = (time, value)
+        elif direction == 0:
+            if abs(value - extreme[1]) > band:
+                direction, extreme = (1 if value > extreme[1] else -1), (time, value)
+        elif (value - extreme[1]) * direction > 0:
+            extreme = (time, value)
+        elif (extreme[1] - value) * direction > band:
+            found.append(extreme)
+            direction, extreme = -direction, (time, value)
+    return found
 
 
 def body():
@@ -43,7 +52,7 @@ def measure(environment):
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     vddd = float(environment["SIGNOFF_VDDD"])
     bias_scale = float(environment.get("SIGNOFF_IBIAS_SCALE", "1"))
-    cosim = (root / "cells/bril_ctrl_cosim.spice").read_text().replace("$ROOT", str(root))
+    cosim = trim.cosim_text(root, folder)
     deck = trim.deck(header, netlist, trim.level_text(root), cosim, body(), trim.harness(True, True, bias_scale))
     trim.run_ngspice(folder, "powerup", deck)
     wave = trim.read_table(folder / "powerup.txt")
@@ -52,12 +61,9 @@ def measure(environment):
     release = trim.first_rise(time, wave["v(rst_n)"], vddd / 2)
     done_at = trim.first_rise(time, wave["v(done)"], vddd / 2, after=release)
     surge, surge_at = trim.largest_mean(time, [-current for current in wave["i(vdd)"]], trim.SURGE_WINDOW)
-    out = wave["v(out)"]
-    settle = trim.return_time(time, out, SETTLED_FROM, trim.value_at(time, out, done_at), OUTPUT_BAND)
-    figures = {"idd_surge_ma": surge * 1e3, "idd_surge_at_us": surge_at * 1e6, "done_us": done_at * 1e6,
-               "out_settle_us": (SETTLED_FROM + settle) * 1e6}
+    figures = {"idd_surge_ma": surge * 1e3, "idd_surge_at_us": surge_at * 1e6, "done_us": done_at * 1e6}
     for name, node in A1_NODES.items():
-        figures[f"ripple_{name}_mv"] = ripple(time, wave[f"v({node})"], RIPPLE_WINDOW, SETTLED_FROM) * 1e3
+        figures[f"turns_{name}"] = len(reversals(time, wave[f"v({node})"], TURN_BAND, SETTLED_FROM))
     return figures
 
 
