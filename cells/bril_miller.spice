@@ -2,12 +2,10 @@
 
 * PMOS GATE
 * The nulling resistor puts the zero in the left half-plane at every output
-* level. While A1's folding sinks still charge their gates at power-up, the
-* output pair carries up to 2 mA, and with it the pair and Rz close a local
-* loop through the gate capacitance that oscillated at 40 kOhm and 25 kOhm
-* (ff, wcs, 3.6 V, 0 C). Rz stays at 20 kOhm, and Cc is 24 pF a side to hold
-* the margin at ff_hot.
-XRZP out zp vss rhigh w=1u l=14.1u  $ 20 kOhm
+* level. 25 kOhm sets the margin at ff_hot. Larger values oscillated at power-up
+* while the output pair still carried milliamperes, which A1's start-up hold
+* now prevents.
+XRZP out zp vss rhigh w=1u l=17.6u  $ 25 kOhm
 XCP1 zp gp cap_cmim w=36.5u l=36.5u
 XCP2 zp gp cap_cmim w=36.5u l=36.5u
 XCP3 zp gp cap_cmim w=36.5u l=36.5u
@@ -22,7 +20,7 @@ XCP11 zp gp cap_cmim w=36.5u l=36.5u
 XCP12 zp gp cap_cmim w=36.5u l=36.5u
 
 * NMOS GATE
-XRZN out zn vss rhigh w=1u l=14.1u
+XRZN out zn vss rhigh w=1u l=17.6u
 XCN1 zn gn cap_cmim w=36.5u l=36.5u
 XCN2 zn gn cap_cmim w=36.5u l=36.5u
 XCN3 zn gn cap_cmim w=36.5u l=36.5u

@@ -53,12 +53,19 @@ XMT7 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
 XMT8 tail tb vdd vdd sg13_hv_pmos w=10u l=10u ng=1
 
 * INPUT PAIR
-XM1A na inn tail tail sg13_hv_pmos w=100u l=10u ng=10
-XM1B na inn tail tail sg13_hv_pmos w=100u l=10u ng=10
-XM1C na inn tail tail sg13_hv_pmos w=100u l=10u ng=10
-XM2A gn inp tail tail sg13_hv_pmos w=100u l=10u ng=10
-XM2B gn inp tail tail sg13_hv_pmos w=100u l=10u ng=10
-XM2C gn inp tail tail sg13_hv_pmos w=100u l=10u ng=10
+* W/L of 120 a side at 3000 um2 keeps the pair near weak inversion, for gm at 4 ib
+XM1A na inn tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM1B na inn tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM1C na inn tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM1D na inn tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM1E na inn tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM1F na inn tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM2A gn inp tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM2B gn inp tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM2C gn inp tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM2D gn inp tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM2E gn inp tail tail sg13_hv_pmos w=100u l=5u ng=10
+XM2F gn inp tail tail sg13_hv_pmos w=100u l=5u ng=10
 
 * FOLDING SINKS, 5 ib each
 * 0.15 V across the source resistors, so the sinks add little to the input pair's

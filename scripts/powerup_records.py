@@ -16,8 +16,8 @@ CONFIG = Path("signoff/bril.toml")
 FOLDER = Path("build/powerup_records")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RZ_SCALES = (0.75, 1.25)
-# The nulling resistors of bril_miller, 20 kOhm at l = 14.1 um
-RZ_LINE = re.compile(r"^(XRZ[PN] \S+ \S+ \S+ rhigh w=1u l=)14\.1u", re.M)
+# The nulling resistors of bril_miller, rhigh of 1 um width
+RZ_LINE = re.compile(r"^(XRZ[PN] \S+ \S+ \S+ rhigh w=1u l=)([0-9.]+)u", re.M)
 POWERUP_BENCH = """
 [[bench]]
 name = "powerup"
@@ -45,9 +45,9 @@ def scaled_cells(scale):
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree("cells", folder)
     miller = folder / "bril_miller.spice"
-    text, count = RZ_LINE.subn(lambda match: f"{match[1]}{14.1 * scale:.4g}u", miller.read_text())
+    text, count = RZ_LINE.subn(lambda match: f"{match[1]}{float(match[2]) * scale:.4g}u", miller.read_text())
     if count != 2:
-        raise crossings.CrossingError(f"found {count} nulling resistors of 14.1 um in bril_miller, not 2")
+        raise crossings.CrossingError(f"found {count} nulling resistors in bril_miller, not 2")
     miller.write_text(text)
     config = CONFIG.read_text()
     pattern = 'schematic = "cells/{cell}.spice"'
@@ -106,7 +106,7 @@ def main(arguments):
         values, rows = results[f"powerup_{name}"]
         lines.append(f"| {name} | {shown(values, POWERUP_FIGURES)} |")
         missed += rows
-    lines += ["", "### Nulling resistors of A1 at 0.75 and 1.25 times 20 kOhm", "",
+    lines += ["", "### Nulling resistors of A1 at 0.75 and 1.25 times 25 kOhm", "",
               "Each phase margin is the range over the stability bench's three operating points (out = vdd/2 and vdd/2 +- 1 V, 0 and +-1.2 uA into X).", "",
               "| Corner | Rz | pm_filter_deg | pm_ccii_deg | " + " | ".join(POWERUP_FIGURES) + " |",
               "|---" * (len(POWERUP_FIGURES) + 4) + "|"]
@@ -114,7 +114,7 @@ def main(arguments):
         for corner in CORNERS:
             stability, stability_rows = results[f"stability_rz{scale:g}_{corner}"]
             power, power_rows = results[f"powerup_rz{scale:g}_{corner}"]
-            lines.append(f"| {corner} | {20 * scale:g} kOhm | {crossings.shown(stability['pm_filter_deg'])} | "
+            lines.append(f"| {corner} | {25 * scale:g} kOhm | {crossings.shown(stability['pm_filter_deg'])} | "
                          f"{crossings.shown(stability['pm_ccii_deg'])} | {shown(power, POWERUP_FIGURES)} |")
             missed += stability_rows + power_rows
     lines += [""] + ([f"- {name} {verdict} at {corner}" for name, verdict, corner in missed] or ["Every row was met."])

@@ -44,6 +44,12 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - A1 now has 20 kOhm and 24 pF a side (24 cap_cmim units, about 32,000 um2). The slow start of nb, and the power-up current of up to 2.7 mA for some tens of microseconds that it causes, are left open.
 - I_X is set by the translinear loops of bril_bias against A2's class-AB devices, and the smallest devices there were 1.9/2 um (XRAB2N) and 5/2 um (XMABN), so sigma(I_X) was about 7%. XRAB2N, XRAB2P and A2's XMABN, XMABP and XMFN now have three times their W and L, which keeps their current density and their Vgs. I_X moved from 10.16 to 9.91 nA at tt (ccii bench).
 
+## Power-up
+- A1's output pair carried up to 1.6 mA during power-up (largest 1 us mean of the vdd current 1.597 mA at 10.5 us, scratch copy of the trim transient at tt to 60 us, build/scratch/base_tt). The folding sinks' gates (nb, about 8 pF of long devices) charge from a single ib, so nb reached only 0.92 V of its 1.05 V at 10 us, while the tail, mirrored from ib, was already at 8 ib. The input pair then lifted gn1 to 1.83 V with gp1 at 0.98 V, both output devices conducted, and the Miller capacitors held that state for about 30 us. That current is what closed the local loop through the nulling resistors in the earlier oscillations.
+- We first mirrored the tail from a copy of a sink unit at nb (XMTR and XMTD), so that the pair can never carry more than the sinks take. The surge fell to 0.49 mA at 9.2 us (build/scratch/ptail_tt). What remained came from out following vcm up through the supply ramp: the Miller capacitors lifted gn1 with out, and the weak sinks could not pull it back.
+- A start-up hold then keeps both output-pair gates off until a copy of two sink units carries more than one ib, that is until the sinks carry half their current. Clamping only gp1 and gn1 made the two clamps conduct into each other through the class-AB device XMABN, 0.1 mA for the whole hold (build/scratch/hold_tt), so the hold clamps vabn and vabp as well, as the power-down does. The hold releases at 13 us at tt, and out then settles without a turn of more than 5 mV beyond the first overshoot (build/scratch/hold2_tt, power-up bench at tt).
+- With the hold the largest 1 us mean of the vdd current over the whole trim transient is 0.181, 0.094 and 0.140 mA at tt, ss_cold and ff_hot (trim bench, build/run/s1_*), and the largest values fall in the calibration, not the power-up. The hold and the tail reference draw 2 uA more, the supply current at tt is 67.1 uA, and out returns within 10 mV 1.44 ms after en rises instead of 1.12 ms, because A1 is held while nb charges again.
+
 ## Calibration chain
 - The first comparator (mirror-loaded first stage into a common-source second stage) did not resolve +3 mV within 2 us, because its high-impedance node carried the large second-stage gate and slewed 1.2 V on tens of nA. It now uses diode loads and a push-pull mirror output, so only the small output node is high impedance.
 - The threshold divider gave 0.6170 vdd instead of 0.6207, about -1% of tau, because a 1.1 kOhm top switch sat against 4 kOhm units with no switch at the bottom. The units are now 8 kOhm, with a 20 um top PMOS and a bottom NMOS sized to 18/11 of its resistance so that the two cancel in the ratio.
@@ -138,7 +144,7 @@ The fix is in the trim command, whose co-simulation text and ngspice runner the 
 - run_ngspice reads the new part of the log every second while ngspice runs, stops ngspice at the first co-simulator load message and fails the bench. It checks the whole log again after the run. The messages are those of Icarus (a missing or unreadable .vvp), of its shim, of d_cosim (library or entry function not found) and the port-count mismatch. tests/cases/cosim_load_failures.log holds the ones seen here.
 - With a .vvp of plain text the trim bench at tt now fails after 7 s, and with no .vvp after 4 s (signoff sim from a clone of commit 6989b2a at /tmp/BrilCaps/Fault).
 
-benches/cal.sp, a calibration deck of the first cut, includes the co-simulation, but no configuration, script or make target runs it, so it was left unchanged.
+benches/cal.sp, a calibration deck of the first cut, included the co-simulation, but no configuration, script or make target ran it, so it was removed.
 
 We recorded both co-simulating benches from a fresh clone of commit 6989b2a at /tmp/BrilCaps/Main on 2026-12-24, after `make layout`. The runs shared the machine with each other and with two more simulations.
 
