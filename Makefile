@@ -8,7 +8,7 @@ CONFIG := signoff/bril.toml
 CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
 
-.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records model-records datasheet-plots
+.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records powerup-records model-records datasheet-plots
 
 all: rtl layout
 
@@ -94,6 +94,9 @@ crossings: rtl layout
 
 records: rtl layout
 	$(PYTHON) scripts/records.py
+
+powerup-records: rtl layout
+	$(PYTHON) scripts/powerup_records.py
 
 # DATASHEET RUNS
 # The trim and model benches run once at tt; the model records and the datasheet's

@@ -120,8 +120,8 @@ The landed design was reviewed against the specification over its whole range: t
    * - L6
      - With en low the output-stage gates and class-AB stacks floated, and nothing measured the power-down state.
      - moderate
-     - Clamps on gp, gn, vabp, vabn, ib, vcm and the comparator's bias node. The powerdown bench calibrates, drops en, raises it and prints the supply current with en low, the code change, done and the return time.
-     - powerdown bench (idd_pd_ua, code_change, done_held, return_ms at every corner)
+     - Clamps on gp, gn, vabp, vabn, ib, vcm and the comparator's bias node. The trim command's calibration transient at each corner goes on into a power-down: it drops en for 0.5 ms, raises it and prints the supply current with en low, the code change, done and the return time. The separate powerdown bench of the first repair was folded into it.
+     - trim bench at every corner (idd_pd_ua, code_change, done_held, return_ms)
    * - L7
      - The step and stability decks held code 14, so at ss_cold the step drove less current into X than a calibrated filter does.
      - minor
@@ -242,3 +242,53 @@ Before A1's compensation was rebuilt (L1), the change was reviewed by a reviewer
      - serious
      - 40 kOhm with 16 pF a side settled at tt and ff_hot but oscillated at the crossing ff, wcs, 3.6 V, 0 C, where A1's slow sink bias lets the output pair carry 2.7 mA during power-up. A1 now has 20 kOhm with 24 pF a side, and 25 kOhm still oscillated there.
      - trim bench calibration transient at every corner and crossing; design notes
+
+Review of the specification's landing
+-------------------------------------
+
+The landed design was read again as at a design review, with a clean-clone CI run and runs outside the project, and each finding came with a failing case. The fixes are described in the design notes, and the runs that cover them are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - During power-up A1's sink bias charged slowly while its tail was already on, so the input pair lifted gn1 with gp1 low and the output pair carried 1.6 mA (largest 1 us mean, 10.5 us, tt). That current closed a local loop through the nulling resistors, which had to sit in a narrow window.
+     - serious
+     - A1's tail is mirrored from a copy of a sink unit, and a start-up hold keeps the output-pair gates and the class-AB pair off until the sinks carry half their current. The surge is gone, and the nulling resistors moved from 20 to 25 kOhm.
+     - trim bench (powerup_current, the largest 1 us mean of the vdd current over power-up, calibration and en's return, at most 0.5 mA at every corner); power-up at the 16 crossings and stability and power-up with the nulling resistors at 0.75 and 1.25 times their value (`make powerup-records`, doc/crossings.md)
+   * - S2
+     - From a checkout path with capital letters ngspice lower-cased the controller's .vvp path, Icarus could not open it, and the transient ran on with no controller (one run hung).
+     - serious
+     - The controller is linked into each run folder under a lower-case name, a missing controller fails before ngspice starts, and a co-simulator load message stops the run at once.
+     - unit tests of the path handling and the load messages (tests/test_trim.py); `make trim` and the model bench run from /tmp/BrilCaps/Main (design notes)
+   * - S3
+     - en falling within a setup time of the last decision could leave done high with a bit read from a comparator that was turning off.
+     - moderate
+     - en acts only through its synchronizer, and the last decision counts only when the synchronizer shows en still high on the edge after it. Calibration takes 83 cycles.
+     - controller bench (en's fall swept in 50 ns steps across the last decision, 84 points, on the RTL and on the routed netlist); reset test; flow slacks
+   * - S4
+     - The datasheet's restart row, the L6 row of this table and the README's CI figures were stale.
+     - minor
+     - Corrected, each naming its run.
+     - the documents
+   * - S5
+     - The 8 uVrms stretch row was missed at 8.56 uVrms, with A2's flicker noise and A1's thermal noise the largest shares after the output mirrors.
+     - moderate
+     - A1's input pair has four times its W/L in the same area. A2's changes and the attempts are in the design notes (Op-amp noise).
+     - trim bench (noise_typical_8uv, vn_uv with its split)
+   * - S6
+     - Two input units of the core's 32:1 mirrors end their abutted chains, so their diffusion ends differ from the others'.
+     - minor
+     - None needed for the core (about 0.06% on the ratio). The op-amps are not drawn yet, and their drawings will end every chain in a dummy.
+     - open until the op-amps are drawn
+   * - S7
+     - With 0.8 uA into ibias the step rows failed at ff_hot (X excursion 53.97 mV against 50, peak slope ratio 0.892 against 0.9).
+     - serious
+     - See the design notes (Op-amp and CCII- loop). The datasheet states the bias range of 0.8 to 1.2 uA.
+     - trim, stability and step at 0.8 and 1.2 uA at every corner (`make bias-range`, doc/crossings.md)
