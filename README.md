@@ -78,7 +78,7 @@ Outside CI, `make crossings` ran every bench at the crossings of the specificati
 
 CI took 27 minutes on 8 cores, and its bench run times add up to 162 core-minutes. The longest items are the 23 trim runs (up to 11 minutes a corner while sharing the machine, because the corner transient goes on into the power-down), the model bench with its planted fault and the stability bench with its planted fault. The two configurations run side by side.
 
-Known limits: during power-up A1's output pair carries up to 2.7 mA for some tens of microseconds while its folding sinks' bias settles, and the corner spread of the mirror-pole shift is not narrowed. en falling within a setup time of the last decision can leave done high with a bit read from a comparator that is turning off. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
+Known limits: the corner spread of the mirror-pole shift is not narrowed. With en low and the clock stopped before the controller parks, the comparator and divider stay on until the clock returns, so the datasheet asks for three clock cycles after en falls during calibration. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
 
 signoff/pending, which CI prints, is empty: every row and part of the specification is built, the three planted faults of signoff/bril.toml and the layout fault of signoff/bril_ccii_core.toml are caught, and both configurations end in SIGNOFF PASS (CI run of 2026-12-24 on commit 5232e63). The stretch rows that are missed (noise at 8 uVrms, cutoff within 3% at some crossings and samples) gate nothing and are recorded above.
 
@@ -94,6 +94,7 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | `make rules` | Measures the latch-up tie distance and the wide-metal spacing on the drawn core |
 | `make crossings` | Runs trim and stability at the 16 crossings of the specification's ranges and the other benches at four of them, once, outside CI, and writes doc/crossings.md (about an hour on 8 cores) |
 | `make records` | Runs the mismatch records that are too long for CI (cutoff at ss_cold and ff_hot, noise at tt, THD at ss_cold) and writes doc/mismatch.md |
+| `make powerup-records` | Runs the power-up bench (scripts/powerup.py) at the 16 crossings, and the stability and power-up benches with A1's nulling resistors at 0.75 and 1.25 times their value at the three corners, and writes their section of doc/crossings.md (about 20 minutes on 8 cores) |
 | `make ctrl` | The controller's self-checking bench and reset test in Icarus; `CTRL_SOURCES='NETLIST $(CELL_MODELS)'` runs them on a netlist |
 | `make flow` | Takes bril_ctrl through the kit's stock OpenROAD flow into build/flow, with timing at the slow and fast corners, DRC, and the benches on the routed netlist (about 3 minutes) |
 | `make model-records` | Runs the model bench at tt, then the model's THD against amplitude and frequency and a 1 s noise record, and writes doc/model_records.md |
