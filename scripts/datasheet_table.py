@@ -26,6 +26,7 @@ ROWS = (
     ("virtual_ground", "X excursion on 1 V steps", "50 mV at most", 1, "mV", 1, "max"),
     ("no_clipping", "Peak output slope times tau on 1 V steps", "0.9 at least", 1, "", 3, "min"),
     ("supply_current", "Supply current after calibration, at tt", "160 uA at most", 1, "uA", 1, "max"),
+    ("powerup_current", "Largest 1 us mean of the vdd current, power-up to en's return", "0.5 mA at most", 1, "mA", 3, "max"),
     ("powerdown_current", "Supply current with en low", "1 uA at most", 1, "uA", 3, "max"),
     ("powerdown_return", "Return of out within 10 mV after en rises", "8 ms at most", 1, "ms", 2, "max"),
     ("ccii_ix", "X pair quiescent current", "7.5 to 12.5 nA", 1, "nA", 2, None),
