@@ -44,6 +44,12 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - A1 now has 20 kOhm and 24 pF a side (24 cap_cmim units, about 32,000 um2). The slow start of nb, and the power-up current of up to 2.7 mA for some tens of microseconds that it causes, are left open.
 - I_X is set by the translinear loops of bril_bias against A2's class-AB devices, and the smallest devices there were 1.9/2 um (XRAB2N) and 5/2 um (XMABN), so sigma(I_X) was about 7%. XRAB2N, XRAB2P and A2's XMABN, XMABP and XMFN now have three times their W and L, which keeps their current density and their Vgs. I_X moved from 10.16 to 9.91 nA at tt (ccii bench).
 
+## Op-amp noise
+The 8 uVrms stretch row at tt (noise_typical_8uv) was missed at 8.56 uVrms, with A2 at 3.75 and A1 at 3.26 uVrms of it after the power-up repair (trim bench, tt, build/run/s1_tt). Each attempt below gives the noise split of the trim bench at tt unless it names another run.
+
+A1:
+1. The input pair ran at 1.4 uA a device with W/L of 10 a device (30 a side), in moderate inversion at about half the gm over current of weak inversion. Six devices of 100/5 um a side instead of three of 100/10 um give W/L of 120 in the same 3000 um2, so flicker and offset stay, and gm rises by about 45% at the same 8 ib. A1's share fell from 3.26 to 2.50 uVrms and the total from 8.59 to 8.21 uVrms (held-code noise at code 14, build/scratch/held_a1w_tt; the trim bench at tt then gave 8.21 uVrms, build/run/a1_tt). The crossover rose with gm, and the filter loop's margin at ff_hot fell from 61.0 to 57.6 degrees with 20 kOhm nulling resistors (stability bench, ff_hot, build/run/a1w_stab_ff_hot). 25 kOhm brought it to 62.9 degrees (build/run/a1w25_stab_ff_hot), which the start-up hold allows, and the power-up at ff, wcs, 3.6 V, 0 C stayed clean (power-up bench, build/run/a1w25_pu_ffw). The noise at ss_cold and ff_hot is 7.49 and 9.21 uVrms (build/run/a1_ss_cold, a1_ff_hot).
+
 ## Power-up
 - A1's output pair carried up to 1.6 mA during power-up (largest 1 us mean of the vdd current 1.597 mA at 10.5 us, scratch copy of the trim transient at tt to 60 us, build/scratch/base_tt). The folding sinks' gates (nb, about 8 pF of long devices) charge from a single ib, so nb reached only 0.92 V of its 1.05 V at 10 us, while the tail, mirrored from ib, was already at 8 ib. The input pair then lifted gn1 to 1.83 V with gp1 at 0.98 V, both output devices conducted, and the Miller capacitors held that state for about 30 us. That current is what closed the local loop through the nulling resistors in the earlier oscillations.
 - We first mirrored the tail from a copy of a sink unit at nb (XMTR and XMTD), so that the pair can never carry more than the sinks take. The surge fell to 0.49 mA at 9.2 us (build/scratch/ptail_tt). What remained came from out following vcm up through the supply ramp: the Miller capacitors lifted gn1 with out, and the weak sinks could not pull it back.
