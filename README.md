@@ -94,7 +94,7 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | `make rules` | Measures the latch-up tie distance and the wide-metal spacing on the drawn core |
 | `make crossings` | Runs trim and stability at the 16 crossings of the specification's ranges and the other benches at four of them, once, outside CI, and writes doc/crossings.md (about an hour on 8 cores) |
 | `make records` | Runs the mismatch records that are too long for CI (cutoff at ss_cold and ff_hot, noise at tt, THD at ss_cold) and writes doc/mismatch.md |
-| `make powerup-records` | Runs the power-up bench (scripts/powerup.py) at the 16 crossings, and the stability and power-up benches with A1's nulling resistors at 0.75 and 1.25 times their value at the three corners, and writes their section of doc/crossings.md (about 20 minutes on 8 cores) |
+| `make powerup-records` | Runs the power-up bench (scripts/powerup.py) at the 16 crossings, and the stability and power-up benches with A1's nulling resistors at 0.75 and 1.25 times their value at the three corners, and writes their section of doc/crossings.md (about 40 minutes with six workers) |
 | `make ctrl` | The controller's self-checking bench and reset test in Icarus; `CTRL_SOURCES='NETLIST $(CELL_MODELS)'` runs them on a netlist |
 | `make flow` | Takes bril_ctrl through the kit's stock OpenROAD flow into build/flow, with timing at the slow and fast corners, DRC, and the benches on the routed netlist (about 3 minutes) |
 | `make model-records` | Runs the model bench at tt, then the model's THD against amplitude and frequency and a 1 s noise record, and writes doc/model_records.md |

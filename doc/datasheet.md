@@ -93,7 +93,7 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 
 | Condition | Behaviour |
 |---|---|
-| power-up | supplies ramp with rst_n low; the analog part starts from the 1 uA bias; code is 14 and done is low |
+| power-up | supplies ramp with rst_n low; the analog part starts from the bias; code is 14 and done is low. A1's output pair is held off until its folding sinks carry half their current, 13 us after the supplies start at tt, so the largest 1 us mean of the vdd current stays at 0.232 mA or less at the 16 crossings (`make powerup-records`, 2026-12-24, doc/crossings.md) |
 | rst_n low | code goes to 14 and done to 0; the gated clock is held low |
 | rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done four cycles after the last decision |
 | en low | bias and vcm off, supply current 0.007 uA at tt and 0.031 uA at ff_hot (CI run on commit 5232e63); code and done are kept and the clock gate closes |
