@@ -443,6 +443,10 @@ def harness(transient, power_down=False, bias_scale=1.0):
         down, up = POWER_DOWN
         enable = f"pwl(0 0 10u {{vddd}} {down:g} {{vddd}} {down + 5e-9:g} 0 {up:g} 0 {up + 5e-9:g} {{vddd}})"
         bias = f"Vbias bias_supply vss pwl(0 0 10u {{vdd}})\nIbias bias_supply ibias dc {current}"
+    # A1's start-up hold is released in the held state. Without the guess, the
+    # operating point of one mismatch sample failed in gmin and source stepping and
+    # fell back to a transient one with A2's bias off (tt, sample 10).
+    guess = "" if transient else ".nodeset v(xdut.xfilt.xpath.xa1.hold)={-vdd/2+0.1} v(xdut.xfilt.xpath.xa1.holdb)={vdd/2}\n"
     return f"""
 * SUPPLIES AND BIAS
 {ground}
@@ -471,7 +475,7 @@ Ccode0 code0 vss 50f
 Cdone done vss 50f
 
 Xdut in out ibias clk rst_n en code4 code3 code2 code1 code0 done vdd vddd vss bril
-"""
+{guess}"""
 
 
 def reference_harness(bias_scale=1.0):
