@@ -8,7 +8,7 @@ CONFIG := signoff/bril.toml
 CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
 
-.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings records model-records datasheet-plots
+.PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings bias-range records model-records datasheet-plots
 
 all: rtl layout
 
@@ -91,6 +91,11 @@ test: rtl ctrl-order unit signoff
 # Each writes its table into doc/, failures too.
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py
+
+# trim, stability and step at 0.8 and 1.2 uA into ibias, at most four runs at once
+BIAS_JOBS ?= 4
+bias-range: rtl layout
+	$(PYTHON) scripts/bias_range.py --jobs $(BIAS_JOBS)
 
 records: rtl layout
 	$(PYTHON) scripts/records.py

@@ -10,7 +10,7 @@ XMB3C mb3b nb sb vss sg13_hv_nmos w=20u l=10u ng=2
 XMB4A nb nb mb4a vss sg13_hv_nmos w=20u l=10u ng=2
 XMB4B mb4a nb mb4b vss sg13_hv_nmos w=20u l=10u ng=2
 XMB4C mb4b nb sb vss sg13_hv_nmos w=20u l=10u ng=2
-XRB sb vss vss rhigh w=1u l=564.7u  $ 800 kOhm, one sink's three in parallel
+XRB sb vss vss rhigh w=1u l=376.5u  $ 533 kOhm, one sink's three in parallel
 
 * TAIL, 4 ib
 XMT1 tail ib vdd vdd sg13_hv_pmos w=10u l=10u ng=1
@@ -67,12 +67,12 @@ XM4_5C m4_5b nb s4 vss sg13_hv_nmos w=20u l=10u ng=2
 XM4_6A gn nb m4_6a vss sg13_hv_nmos w=20u l=10u ng=2
 XM4_6B m4_6a nb m4_6b vss sg13_hv_nmos w=20u l=10u ng=2
 XM4_6C m4_6b nb s4 vss sg13_hv_nmos w=20u l=10u ng=2
-XR3_1 s3 vss vss rhigh w=1u l=564.7u
-XR3_2 s3 vss vss rhigh w=1u l=564.7u
-XR3_3 s3 vss vss rhigh w=1u l=564.7u
-XR4_1 s4 vss vss rhigh w=1u l=564.7u
-XR4_2 s4 vss vss rhigh w=1u l=564.7u
-XR4_3 s4 vss vss rhigh w=1u l=564.7u
+XR3_1 s3 vss vss rhigh w=1u l=376.5u
+XR3_2 s3 vss vss rhigh w=1u l=376.5u
+XR3_3 s3 vss vss rhigh w=1u l=376.5u
+XR4_1 s4 vss vss rhigh w=1u l=376.5u
+XR4_2 s4 vss vss rhigh w=1u l=376.5u
+XR4_3 s4 vss vss rhigh w=1u l=376.5u
 
 * SUMMING MIRROR
 * self-cascoded, M7 and M8 in triode under the wide M9 and M10

@@ -44,6 +44,13 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - A1 now has 20 kOhm and 24 pF a side (24 cap_cmim units, about 32,000 um2). The slow start of nb, and the power-up current of up to 2.7 mA for some tens of microseconds that it causes, are left open.
 - I_X is set by the translinear loops of bril_bias against A2's class-AB devices, and the smallest devices there were 1.9/2 um (XRAB2N) and 5/2 um (XMABN), so sigma(I_X) was about 7%. XRAB2N, XRAB2P and A2's XMABN, XMABP and XMFN now have three times their W and L, which keeps their current density and their Vgs. I_X moved from 10.16 to 9.91 nA at tt (ccii bench).
 
+- With 0.8 uA into ibias the step bench missed both of its rows at ff_hot, 53.97 mV of X excursion and a slope ratio of 0.892 (build/run/s0_step_ff_08), while stability kept 68.3 degrees in the CCII- loop (build/run/base_stability_ff_hot_0.8). The two rows have different causes.
+- The X excursion peaks about 18 us into an edge, not at its end, and the back edges are worst (53.97 and 53.15 mV against 43.6 and 28.0 mV, scratch copy of the step bench at code 25, ff_hot, 0.8 uA). At the start of an edge the gate of the conducting X device must move by n Vt ln(I_end/I_start) while its current is still near I_X, and on a back edge that device starts below I_X. A2 drives about 17 pF there (8 pF of compensation and the gate capacitance of MN1 and MN2), so the X error goes as 1/(gm_A2 I_X). Both follow ibias.
+- The slope ratio did not come from the transient at all. At code 25 the first edge's peak slope was 606.8 V/s at 0.8 uA and 606.6 V/s at 1.0 uA (same scratch deck), but tau comes from .ac, where the 32:1 mirrors add a pole that raises fc by about fc/f_m. f_m follows I_X: 1.62 kHz at 0.8 uA against 2.12 kHz at 1.0 uA (ccii bench, ff_hot). In a copy with the X-pair reference 25% stronger, I_X was 11.95 nA at 0.8 uA and the ratio rose to 0.918, exactly the change of tau, while a copy with A2's bias 25% higher and I_X at 6.78 nA fell to 0.880. The ratio needs f_m of about 2 kHz at 0.8 uA, that is I_X of about 9.7 nA at ff_hot.
+- We tried to make I_X follow ibias less closely, so that 0.8 uA and 1.2 uA both stay within the 7.5 to 12.5 nA of ccii_ix. An rppd resistor in the sources of A2's class-AB devices (about 18 mV) gave I_X of 9.86, 11.49 and 12.86 nA at 0.8, 1.0 and 1.2 uA at ff_hot, but the CCII- loop with 1.2 uA out of X fell from 59.8 to 53.1 degrees at ff_hot with 1.2 uA into ibias, because the degenerated pair weakens the coupling of gn to gp. A Widlar resistor in each X-pair reference stack (rppd, 0.5 um by 962 to 1924 um) brought the exponent of I_X against ibias down to 0.55 to 0.7, but then the ccii deck's operating point failed gmin and source stepping at ss_cold, and the transient operating point left the current transfer at -32.7 dB instead of -30.1 dB (scratch copies of the ccii bench). Neither went in.
+- The fix keeps I_X proportional to ibias and raises both terms. A2 runs at 188 nA (1.5 times), its sink resistors shrink by the same factor so that they still drop 0.1 V, and its compensation grows from 16 to 20 pF. The X-pair reference grows by 1.34 times to give I_X of 12.1, 11.9 and 12.4 nA at tt, ss_cold and ff_hot (ccii bench). In scratch copies at ff_hot, 0.8 uA gave 42.1 mV and 0.904, and 1.2 uA kept 59.9 degrees in the CCII- loop, as much as the old A2 kept there. With 1.2 uA into ibias, I_X is about 14.6 nA and misses the 12.5 nA of the ccii_ix stretch row. The final figures at both ends are in doc/crossings.md, section Bias range.
+- The larger I_X raised the mirrors' noise at tt from 6.10 to 6.72 uVrms, and the output noise from 8.56 to 8.95 uVrms (trim bench, tt, build/run/o_trim_tt_1).
+
 ## Calibration chain
 - The first comparator (mirror-loaded first stage into a common-source second stage) did not resolve +3 mV within 2 us, because its high-impedance node carried the large second-stage gate and slewed 1.2 V on tens of nA. It now uses diode loads and a push-pull mirror output, so only the small output node is high impedance.
 - The threshold divider gave 0.6170 vdd instead of 0.6207, about -1% of tau, because a 1.1 kOhm top switch sat against 4 kOhm units with no switch at the bottom. The units are now 8 kOhm, with a 20 um top PMOS and a bottom NMOS sized to 18/11 of its resistance so that the two cancel in the ratio.
