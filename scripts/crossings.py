@@ -98,21 +98,31 @@ def simulate(config, bench, corner=None):
     return done.stdout
 
 
-def section_marks(name):
+# MARKED SECTIONS
+# Other record scripts write their own sections into doc/crossings.md between these
+# markers, and the crossings record keeps them when it rewrites the file.
+
+def section_markers(name):
     return f"<!-- section {name} -->", f"<!-- end {name} -->"
 
 
-def write_section(name, title, lines):
-    """Writes one marked section of the record in place, or at its end, and keeps the rest."""
-    start, end = section_marks(name)
-    block = "\n".join([start, f"## {title}", "", *lines, end])
-    text = RECORD.read_text() if RECORD.exists() else "# Crossings\n"
-    pattern = re.compile(rf"(?ms)^{re.escape(start)}$.*?^{re.escape(end)}$")
-    if pattern.search(text):
-        text = pattern.sub(lambda _: block, text)
+def marked_sections(text):
+    """Every marked section of a record, markers included, in the order found."""
+    return [match[0] for match in re.finditer(r"(?ms)^<!-- section (\S+) -->$.*?^<!-- end \1 -->$", text)]
+
+
+def write_section(path, name, body):
+    """Writes one marked section into a record, in place of its old text or at the end."""
+    start, end = section_markers(name)
+    block = f"{start}\n{body.strip()}\n{end}"
+    text = path.read_text() if path.exists() else ""
+    if (start in text) != (end in text) or text.count(start) > 1:
+        raise CrossingError(f"{path} holds a broken section {name}")
+    if start in text:
+        text = text[:text.index(start)] + block + text[text.index(end) + len(end):]
     else:
-        text = text.rstrip("\n") + "\n\n" + block + "\n"
-    RECORD.write_text(text)
+        text = text.rstrip("\n") + ("\n\n" if text.strip() else "") + block + "\n"
+    path.write_text(text)
 
 
 def record(results, logged=()):
@@ -133,9 +143,8 @@ def record(results, logged=()):
             lines.append(f"| {corner} | " + " | ".join(shown(values.get(name, "")) for name in names) + " |")
         missed = [row for row in rows if not row[1].startswith("met")]
         lines += [""] + ([f"- {name} {verdict} at {corner}" for name, verdict, corner in missed] or ["Every row was met."])
-    # Sections that other record scripts wrote stay as they are
-    kept = [match.group(0) for match in re.finditer(r"(?ms)^<!-- section (\S+) -->$.*?^<!-- end \1 -->$", RECORD.read_text())] if RECORD.exists() else []
-    RECORD.write_text("\n".join(lines + [""] + kept) + "\n")
+    kept = marked_sections(RECORD.read_text()) if RECORD.exists() else []
+    RECORD.write_text("\n\n".join(["\n".join(lines)] + kept) + "\n")
 
 
 def main(arguments):

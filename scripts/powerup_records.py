@@ -118,7 +118,7 @@ def main(arguments):
                          f"{crossings.shown(stability['pm_ccii_deg'])} | {shown(power, POWERUP_FIGURES)} |")
             missed += stability_rows + power_rows
     lines += [""] + ([f"- {name} {verdict} at {corner}" for name, verdict, corner in missed] or ["Every row was met."])
-    crossings.write_section("powerup", "Power-up and A1's nulling resistors", lines)
+    crossings.write_section(crossings.RECORD, "powerup", "\n".join(["## Power-up and A1's nulling resistors", "", *lines]))
     print(f"powerup_records: wrote the power-up section of {crossings.RECORD}")
     return 0
 
