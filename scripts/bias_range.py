@@ -18,7 +18,7 @@ SECTION = "bias-range"
 BENCHES = ("trim", "stability", "step")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SCALES = (0.8, 1.2)
-MOST_JOBS = 4
+MOST_JOBS = 8
 
 
 class RangeError(Exception):

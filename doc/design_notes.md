@@ -43,7 +43,6 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - 40 kOhm and 16 pF settled at tt and ff_hot, but the calibration transient at the crossing ff, wcs, 3.6 V, 0 C crawled again (40 us in 23 minutes, `make crossings`). From 10 us, out swung from 0.5 to 1.5 V and vcm from 1.6 to 2.2 V, while the output pair carried 1.5 to 2.7 mA (copy of that transient to 12 us). The pair carries that current because A1's folding sinks still charge their gates then: their bias node nb rises from 0.63 V at 8 us to 1.07 V at 16 us, so the input pair's current lifts gn1 to 1.8 V while gp1 sits at 1.2 V. With more gm in the pair the local loop through Rz loses its margin. In copies of that transient to 16 us, 25 kOhm with 24 pF oscillated, while 20 kOhm and 15 kOhm settled. In copies of the stability bench at ff_hot the filter loop had 65.1, 61.0 and 56.8 degrees at 25, 20 and 15 kOhm with 24 pF a side (build/run/xsH to xsJ, vH to vJ).
 - A1 now has 20 kOhm and 24 pF a side (24 cap_cmim units, about 32,000 um2). The slow start of nb, and the power-up current of up to 2.7 mA for some tens of microseconds that it causes, are left open.
 - I_X is set by the translinear loops of bril_bias against A2's class-AB devices, and the smallest devices there were 1.9/2 um (XRAB2N) and 5/2 um (XMABN), so sigma(I_X) was about 7%. XRAB2N, XRAB2P and A2's XMABN, XMABP and XMFN now have three times their W and L, which keeps their current density and their Vgs. I_X moved from 10.16 to 9.91 nA at tt (ccii bench).
-
 - With 0.8 uA into ibias the step bench missed both of its rows at ff_hot, 53.97 mV of X excursion and a slope ratio of 0.892 (build/run/s0_step_ff_08), while stability kept 68.3 degrees in the CCII- loop (build/run/base_stability_ff_hot_0.8). The two rows have different causes.
 - The X excursion peaks about 18 us into an edge, not at its end, and the back edges are worst (53.97 and 53.15 mV against 43.6 and 28.0 mV, scratch copy of the step bench at code 25, ff_hot, 0.8 uA). At the start of an edge the gate of the conducting X device must move by n Vt ln(I_end/I_start) while its current is still near I_X, and on a back edge that device starts below I_X. A2 drives about 17 pF there (8 pF of compensation and the gate capacitance of MN1 and MN2), so the X error goes as 1/(gm_A2 I_X). Both follow ibias.
 - The slope ratio did not come from the transient at all. At code 25 the first edge's peak slope was 606.8 V/s at 0.8 uA and 606.6 V/s at 1.0 uA (same scratch deck), but tau comes from .ac, where the 32:1 mirrors add a pole that raises fc by about fc/f_m. f_m follows I_X: 1.62 kHz at 0.8 uA against 2.12 kHz at 1.0 uA (ccii bench, ff_hot). In a copy with the X-pair reference 25% stronger, I_X was 11.95 nA at 0.8 uA and the ratio rose to 0.918, exactly the change of tau, while a copy with A2's bias 25% higher and I_X at 6.78 nA fell to 0.880. The ratio needs f_m of about 2 kHz at 0.8 uA, that is I_X of about 9.7 nA at ff_hot.
