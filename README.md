@@ -27,7 +27,7 @@ H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The datasheet, [doc/
 | vss | supply | 0 V | ground |
 | in | input | analog | signal around vdd/2, from a 10 kOhm source |
 | out | output | analog | filter output, load 20 pF in parallel with 1 MOhm |
-| ibias | input | analog | 1 uA into the pin |
+| ibias | input | analog | 1 uA into the pin, 0.8 to 1.2 uA in use |
 | clk | input | vddd | 1 MHz calibration clock |
 | rst_n | input | vddd | active-low reset; calibration starts when it rises |
 | en | input | vddd | enable; low powers the analog part down |

@@ -31,7 +31,7 @@ The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of fou
 | vss | supply | 0 V | ground |
 | in | input | vdd/2 +- 1 V | signal from a source of 10 kOhm or less |
 | out | output | vdd/2 +- 1 V | filter output for 20 pF in parallel with 1 MOhm |
-| ibias | input | 0.61 V above vss at tt (trim bench, build/datasheet/trim_tt) | 1 uA into the pin |
+| ibias | input | 0.61 V above vss at tt (trim bench, build/datasheet/trim_tt) | 1 uA into the pin, 0.8 to 1.2 uA in use |
 | clk | input | 0 to vddd, threshold vddd/2 | 1 MHz calibration clock |
 | rst_n | input | 0 to vddd | active-low reset; calibration starts when it rises |
 | en | input | 0 to vddd | enable; low powers the analog part down |
@@ -40,7 +40,7 @@ The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of fou
 
 ## Electrical characteristics
 
-Conditions: vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, 0 to 70 C, ibias 1 uA, source 10 kOhm, load 20 pF in parallel with 1 MOhm. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, resistors and capacitors at their worst-case sheet values) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives). Every figure is a simulation.
+Conditions: vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, 0 to 70 C, ibias 1 uA (the rows are also recorded at 0.8 and 1.2 uA, see below), source 10 kOhm, load 20 pF in parallel with 1 MOhm. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, resistors and capacitors at their worst-case sheet values) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives). Every figure is a simulation.
 
 <!-- electrical characteristics: written by scripts/datasheet_table.py -->
 Figures of the CI run of 2026-12-24 on commit 5232e63 (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with the drawn CCII- core extracted, and the model rows compare the real-number model with those.
@@ -119,22 +119,22 @@ Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_fil
 
 The CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies) is drawn by layout/ccii_core.py from the kit's PCells. It is 215.8 um by 254.7 um (54,983 um2) and is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, CI run of 2026-12-24 on commit 5232e63). The other blocks are not drawn yet.
 
-The area of the whole IP is estimated from its netlists by scripts/area.py (run on the cells of commit 5232e63 with the drawn core's 54,983 um2), which adds the footprint of every device (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales the sum by the ratio of the drawn core's area to its own device footprints.
+The area of the whole IP is estimated from its netlists by scripts/area.py (run on the cells of commit 7c012e9 with the drawn core's 54,983 um2), which adds the footprint of every device (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales the sum by the ratio of the drawn core's area to its own device footprints.
 
 | Block | Device footprints (um2) |
 |---|---|
-| bril_filter (A1, A2, the CCII- core, Rin, Rf, C, bias) | 167,470 |
+| bril_filter (A1, A2, the CCII- core, Rin, Rf, C, bias) | 170,962 |
 | bril_cal (replica, comparator, level shifters, controller not included) | 17,240 |
 | bril_vcm | 30,882 |
 | bril_ccii_core, within bril_filter | 34,627 |
-| whole IP | 215,592 |
+| whole IP | 219,083 |
 
-The drawn core packs at 1.59 times its device footprints, which gives about 0.34 mm2 for the whole IP, not counting the controller. The controller adds 184 standard cells, 2,752 um2 in a core of 8,361 um2 (flow bench in the CI run of 2026-12-24 on commit 5232e63). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
+The drawn core packs at 1.59 times its device footprints, which gives about 0.35 mm2 for the whole IP, not counting the controller. The controller adds 184 standard cells, 2,752 um2 in a core of 8,361 um2 (flow bench in the CI run of 2026-12-24 on commit 5232e63). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
 
 ## Integration
 
 - Supplies: vdd 3.0 to 3.6 V and vddd 1.08 to 1.32 V, both referred to vss. Hold rst_n low until both supplies and ibias are up; the benches ramp them in 10 us and release rst_n 2 us later.
-- Bias: 1 uA into ibias from the chip's reference. With en low the current may keep flowing, and the pin then draws it into vss.
+- Bias: 1 uA into ibias from the chip's reference, within 0.8 to 1.2 uA. Every current of the IP scales with it, I_X and A2's bandwidth among them, and `make bias-range` records trim, stability and step at both ends at every corner (doc/crossings.md, section Bias range). With en low the current may keep flowing, and the pin then draws it into vss.
 - Clock: 1 MHz at vddd levels, needed only from the release of rst_n until done (83 cycles). A faster clock shortens the charge window and moves the code, so the frequency must stay at 1 MHz within the cutoff budget (1% of clock period is about 1% of cutoff).
 - Reset and enable: rst_n is asynchronous and starts a calibration when it rises with en high. en may fall at any time. During calibration the clock must run for three more cycles after it falls, so that the controller parks and turns the comparator and divider off. After done the code is kept through any number of power-downs, and a new calibration needs rst_n.
 - Signal: the filter inverts about its own mid-supply (vcm = vdd/2), so out sits at vdd - in at DC. Keep the input within vdd/2 +- 1 V and load out with at most 20 pF and no less than 1 MOhm.
