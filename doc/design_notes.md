@@ -56,6 +56,12 @@ The 8 uVrms stretch row at tt (noise_typical_8uv) was missed at 8.56 uVrms, with
 A1:
 1. The input pair ran at 1.4 uA a device with W/L of 10 a device (30 a side), in moderate inversion at about half the gm over current of weak inversion. Six devices of 100/5 um a side instead of three of 100/10 um give W/L of 120 in the same 3000 um2, so flicker and offset stay, and gm rises by about 45% at the same 8 ib. A1's share fell from 3.26 to 2.50 uVrms and the total from 8.59 to 8.21 uVrms (held-code noise at code 14, build/scratch/held_a1w_tt; the trim bench at tt then gave 8.21 uVrms, build/run/a1_tt). The crossover rose with gm, and the filter loop's margin at ff_hot fell from 61.0 to 57.6 degrees with 20 kOhm nulling resistors (stability bench, ff_hot, build/run/a1w_stab_ff_hot). 25 kOhm brought it to 62.9 degrees (build/run/a1w25_stab_ff_hot), which the start-up hold allows, and the power-up at ff, wcs, 3.6 V, 0 C stayed clean (power-up bench, build/run/a1w25_pu_ffw). The noise at ss_cold and ff_hot is 7.49 and 9.21 uVrms (build/run/a1_ss_cold, a1_ff_hot).
 
+A2:
+2. The repair of the bias range (Op-amp and CCII- loop) raised I_X by about a fifth, and with it the output mirrors' share from 6.10 to 6.72 uVrms. With A1's attempt the whole IP gives 8.62 uVrms at code 14 (held-code noise, tt, build/scratch/held_m_tt), with A2 at 3.62 uVrms, 2.94 of it from its input pair (flicker), 0.65 from each set of sink resistors and 0.60 from each set of sinks. Twice the input pair's area (six devices of 100/10 um a side) gave 8.47 uVrms with A2 at 3.22 (build/scratch/held_a2x2_tt). The summing mirror then showed next (0.74 uVrms a device). It was not taken over, because the larger gate adds about 4.6 pF on X and its effect on the CCII- loop was not simulated.
+3. Four times the area (twelve devices a side) left the held deck's operating point in a wrong state, with the bias devices of A2 reading volts of noise (build/scratch/held_a2x4_tt). Even with a clean operating point, the input pair at a quarter of its flicker power would leave about 8.2 uVrms.
+
+The row is out of reach with the present I_X. The mirrors take 6.72 of the 8 uVrms, which leaves 4.3 uVrms for the rest, and the resistors and vcm alone take 3.0 of it, so A1, A2 and the other devices together would need 3.1 uVrms against 3.7 with both attempts above. The best figure is 8.21 uVrms at tt, before the bias-range repair (trim bench, build/run/a1_tt), and the noise of the final design is the CI figure in README.
+
 ## Power-up
 - A1's output pair carried up to 1.6 mA during power-up (largest 1 us mean of the vdd current 1.597 mA at 10.5 us, scratch copy of the trim transient at tt to 60 us, build/scratch/base_tt). The folding sinks' gates (nb, about 8 pF of long devices) charge from a single ib, so nb reached only 0.92 V of its 1.05 V at 10 us, while the tail, mirrored from ib, was already at 8 ib. The input pair then lifted gn1 to 1.83 V with gp1 at 0.98 V, both output devices conducted, and the Miller capacitors held that state for about 30 us. That current is what closed the local loop through the nulling resistors in the earlier oscillations.
 - We first mirrored the tail from a copy of a sink unit at nb (XMTR and XMTD), so that the pair can never carry more than the sinks take. The surge fell to 0.49 mA at 9.2 us (build/scratch/ptail_tt). What remained came from out following vcm up through the supply ramp: the Miller capacitors lifted gn1 with out, and the weak sinks could not pull it back.
