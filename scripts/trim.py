@@ -421,7 +421,7 @@ def run_ngspice(folder, name, deck):
 
 # DECKS
 
-def harness(transient, power_down=False, bias_scale=1.0):
+def harness(transient, power_down=False, bias_scale=1.0, settled=None):
     """Sources and load around the IP, equal in both decks but for the supplies' ramps and ground.
 
     The held deck puts ground at mid-supply, so that rshunt, which the operating
@@ -443,10 +443,17 @@ def harness(transient, power_down=False, bias_scale=1.0):
         down, up = POWER_DOWN
         enable = f"pwl(0 0 10u {{vddd}} {down:g} {{vddd}} {down + 5e-9:g} 0 {up:g} 0 {up + 5e-9:g} {{vddd}})"
         bias = f"Vbias bias_supply vss pwl(0 0 10u {{vdd}})\nIbias bias_supply ibias dc {current}"
-    # A1's start-up hold is released in the held state. Without the guess, the
-    # operating point of one mismatch sample failed in gmin and source stepping and
-    # fell back to a transient one with A2's bias off (tt, sample 10).
-    guess = "" if transient else ".nodeset v(xdut.xfilt.xpath.xa1.hold)={-vdd/2+0.1} v(xdut.xfilt.xpath.xa1.holdb)={vdd/2}\n"
+    # The held deck's operating point starts from the state that the transient ended
+    # in: A1's start-up hold released, and the mismatch probes at their settled
+    # levels. Without the probes' guess, two mismatch samples failed in gmin and
+    # source stepping and fell back to ngspice's 10 us transient operating point,
+    # which left A2's bias off (tt, sample 10) or still charging on its 28 nA (tt,
+    # sample 11, vabp2 0.68 V off). The guess is released once the point is found,
+    # so same_draw still compares the held circuit's own solution.
+    guess = ""
+    if not transient:
+        guess = ".nodeset v(xdut.xfilt.xpath.xa1.hold)={-vdd/2+0.1} v(xdut.xfilt.xpath.xa1.holdb)={vdd/2}\n"
+        guess += "".join(f"+ v({probe})={{{level:.6f}-vdd/2}}\n" for probe, level in zip(MISMATCH_PROBES, settled or ()))
     return f"""
 * SUPPLIES AND BIAS
 {ground}
@@ -631,7 +638,7 @@ def measure(environment):
     settled = [average(wave["time"], wave[f"v({probe})"], last - PROBE_WINDOW, last) for probe in MISMATCH_PROBES]
 
     # CODE HELD
-    text = run_ngspice(folder, "held", deck(header, netlist, levels, held_controller(code), held_body(noise), harness(False, bias_scale=bias_scale)))
+    text = run_ngspice(folder, "held", deck(header, netlist, levels, held_controller(code), held_body(noise), harness(False, bias_scale=bias_scale, settled=settled)))
     same_draw(settled, text)
     response = read_table(folder / "ac.txt")
     gain = passband_gain_db(response["frequency"], response["gain_db"])

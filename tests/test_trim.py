@@ -187,6 +187,13 @@ def test_same_draw_catches_another_draw():
         trim.same_draw(levels, printed.replace("probe2 = 2.5\n", ""))
 
 
+def test_held_deck_starts_from_the_settled_probes():
+    text = trim.harness(False, settled=[0.61, 1.9055, 2.58])
+    guesses = re.findall(r"v\(([\w.]+)\)=\{([-\d.]+)-vdd/2\}", text)
+    assert guesses == [(probe, level) for probe, level in zip(trim.MISMATCH_PROBES, ("0.610000", "1.905500", "2.580000"))]
+    assert "nodeset" not in trim.harness(True, settled=[0.61, 1.9055, 2.58])
+
+
 def test_real_levels_have_the_calibration_prefix():
     root = Path(__file__).resolve().parents[1]
     text = trim.truncated(trim.level_text(root), trim.CALIBRATION_PREFIX)

@@ -68,6 +68,7 @@ The row is out of reach with the present I_X. The mirrors take 6.72 of the 8 uVr
 - A start-up hold then keeps both output-pair gates off until a copy of two sink units carries more than one ib, that is until the sinks carry half their current. Clamping only gp1 and gn1 made the two clamps conduct into each other through the class-AB device XMABN, 0.1 mA for the whole hold (build/scratch/hold_tt), so the hold clamps vabn and vabp as well, as the power-down does. The hold releases at 13 us at tt, and out then settles without a turn of more than 5 mV beyond the first overshoot (build/scratch/hold2_tt, power-up bench at tt).
 - With the hold the largest 1 us mean of the vdd current over the whole trim transient is 0.181, 0.094 and 0.140 mA at tt, ss_cold and ff_hot (trim bench, build/run/s1_*), and the largest values fall in the calibration, not the power-up. The hold and the tail reference draw 2 uA more, the supply current at tt is 67.1 uA, and out returns within 10 mV 1.44 ms after en rises instead of 1.12 ms, because A1 is held while nb charges again.
 - In the first clean-clone CI run with the hold, the held deck of one trim mismatch sample (tt, sample 10) failed its operating point in dynamic gmin, true gmin and source stepping, and ngspice fell back to a transient operating point with A2's class-AB bias vabp2 at 2.73 V instead of 1.94 V. The trim command's same-draw check caught it. The hold and its inverter are two high-gain nodes that start from a wrong guess. The held deck now sets a .nodeset with the hold released, and the same deck then converged in dynamic gmin stepping with vabp2 at 1.94195 V against 1.94191 V in the transient (copy of that sample's run folder).
+- The clean-clone CI run of 1ee5644 failed the same way on another sample (tt, sample 11): gmin and source stepping failed, and ngspice's transient operating point, which runs for 10 us, left vabp2 at 2.590 V against 1.906 V, since A2's X-pair reference charges its large diode devices on 28 nA. Fixed guesses for vabp2 and vabn2 mended that sample but broke samples 6 and 15. The held deck now also guesses the three mismatch probes (ibias, vabp2, pref) at the levels on which the transient settled. With that guess the operating points of all 23 held decks of that run (three corners, 20 samples) converged without the fallback, every probe within 0.03 mV of its transient level (copies of the run folders, operating point only). A guess is only a starting point, so the same-draw check still compares the held circuit's own solution.
 
 ## Calibration chain
 - The first comparator (mirror-loaded first stage into a common-source second stage) did not resolve +3 mV within 2 us, because its high-impedance node carried the large second-stage gate and slewed 1.2 V on tens of nA. It now uses diode loads and a push-pull mirror output, so only the small output node is high impedance.
