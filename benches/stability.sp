@@ -53,8 +53,9 @@ save v(out) v(s) v(sa) i(Vprobe_a) v(x2) v(xa2) i(Vprobe_c)
 
 * Both loops run in the same two sweeps, one with the voltage probes and one
 * with the current probes, since the two circuits share only ideal sources.
-* Phase margins are folded into -180 to 180 degrees, so that a loop whose phase
-* has wrapped past -180 at crossover reads negative.
+* Each point's measures have names of their own, since a failed meas keeps the
+* value of an earlier one. Phase margins are folded into -180 to 180 degrees, so
+* that a loop whose phase has wrapped past -180 at crossover reads negative.
 
 set keepopinfo
 foreach point 0 1 2
@@ -95,11 +96,11 @@ foreach point 0 1 2
   let loop = (tv * ti_a - 1) / (tv + ti_a + 2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
-  meas ac fu_a when loop_db=0
-  meas ac phase_a find loop_phase when loop_db=0
-  let pm = 180 + phase_a
+  meas ac fu_a_$point when loop_db=0
+  meas ac phase_a_$point find loop_phase when loop_db=0
+  let pm = 180 + phase_a_$point
   let pm = pm - 360 * floor((pm + 180) / 360)
-  let fu = fu_a
+  let fu = fu_a_$point
   echo "pm_filter_deg = $&pm"
   echo "fu_filter_hz = $&fu"
 
@@ -108,11 +109,11 @@ foreach point 0 1 2
   let loop = (tv * ti_c - 1) / (tv + ti_c + 2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
-  meas ac fu_c when loop_db=0
-  meas ac phase_c find loop_phase when loop_db=0
-  let pm = 180 + phase_c
+  meas ac fu_c_$point when loop_db=0
+  meas ac phase_c_$point find loop_phase when loop_db=0
+  let pm = 180 + phase_c_$point
   let pm = pm - 360 * floor((pm + 180) / 360)
-  let fu = fu_c
+  let fu = fu_c_$point
   echo "pm_ccii_deg = $&pm"
   echo "fu_ccii_hz = $&fu"
 

@@ -35,6 +35,8 @@ XMD icmp icmp vss vss sg13_hv_nmos w=2u l=4u  $ the comparator's bias diode
 save v(out) v(xfilt.x) v(source)
 
 * CODE AND TAU FROM THE SMALL-SIGNAL RESPONSE
+* Each code's measures have names of their own, since a failed meas keeps the
+* value of an earlier one.
 set low = 0
 set high = 31
 while $low < $high
@@ -44,11 +46,11 @@ while $low < $high
   reset
   ac dec 50 1 10k
   let gain = db(v(out))
-  meas ac passband find gain at=1
-  let corner_level = passband - 3.0103
+  meas ac passband_$code find gain at=1
+  let corner_level = passband_$code - 3.0103
   set corner_level = "$&corner_level"
-  meas ac fc when gain=$corner_level
-  if fc > 106
+  meas ac fc_$code when gain=$corner_level
+  if fc_$code > 106
     let next = $code + 1
     set low = "$&next"
   else
