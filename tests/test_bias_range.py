@@ -51,3 +51,20 @@ def test_a_broken_section_fails(tmp_path):
     record.write_text("# Crossings\n\n<!-- section bias-range -->\nold\n")
     with pytest.raises(crossings.CrossingError):
         crossings.write_section(record, "bias-range", "new")
+
+
+def test_a_row_is_judged_at_its_own_corners_only():
+    found = [("noise_typical", "missed", 10.13, (None, 10.0)), ("noise_corners", "met", 10.13, (None, 13.0))]
+    results = {("trim", corner, scale): found for corner in bias_range.CORNERS for scale in bias_range.SCALES}
+    text = bias_range.section(results, "test", {"noise_typical": (["tt"], False), "noise_corners": (None, False)})
+    line = next(line for line in text.split("\n") if line.startswith("| noise_typical |"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")][1:]
+    assert cells == ["10.13 (-0.13)", "10.13", "10.13", "10.13 (-0.13)", "10.13", "10.13"]
+    assert "noise_typical at tt with 0.8 uA" in text and "noise_typical at ff_hot" not in text
+
+
+def test_scopes_of_the_specification_rows():
+    found = bias_range.scopes()
+    assert found["noise_typical"] == (["tt"], False)
+    assert found["noise_typical_8uv"] == (["tt"], True)
+    assert found["pm_filter"][0] is None
