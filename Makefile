@@ -7,6 +7,9 @@ BUILD := build/rtl
 CONFIG := signoff/bril.toml
 CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
+MILLER_CCII_GDS := build/layout/bril_miller_ccii.gds
+MILLER_GDS := build/layout/bril_miller.gds
+OUTPAIR_GDS := build/layout/bril_outpair.gds
 
 .PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings bias-range records powerup-records model-records datasheet-plots
 
@@ -48,14 +51,29 @@ flow:
 
 # CCII- CORE LAYOUT
 # The kit's PCells (SG13_dev) load only inside KLayout, so the layout script runs in klayout -zz.
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(MILLER_CCII_GDS) $(MILLER_GDS) $(OUTPAIR_GDS)
 
 $(CORE_GDS): layout/ccii_core.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
 
-rules: $(CORE_GDS)
+$(MILLER_CCII_GDS): layout/miller_ccii.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+
+$(MILLER_GDS): layout/miller.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+
+$(OUTPAIR_GDS): layout/outpair.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+
+rules: $(CORE_GDS) $(MILLER_CCII_GDS) $(MILLER_GDS) $(OUTPAIR_GDS)
 	$(PYTHON) scripts/check_rules.py $(CORE_GDS)
+	$(PYTHON) scripts/check_rules.py $(MILLER_CCII_GDS)
+	$(PYTHON) scripts/check_rules.py $(MILLER_GDS)
+	$(PYTHON) scripts/check_rules.py $(OUTPAIR_GDS)
 
 layout-png: $(CORE_GDS)
 	$(PYTHON) scripts/layout_png.py $(CORE_GDS) doc/ccii_core_layout.png
