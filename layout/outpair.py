@@ -9,6 +9,7 @@ PITCH = L + 0.38             # abutted devices share one contacted diffusion
 TAP_GAP = 1.2                # device activ to tap activ
 ROW_GAP = 4.5                # NMOS activ top to PMOS activ bottom, gate rails between
 PAD = 0.39
+STRAP = 0.8                  # Metal2 over each source and drain strip
 CUT = 0.19
 VIA_STEP = 0.6
 BUS_GAP = 0.6
@@ -83,7 +84,7 @@ def chain(pcell, x, y, fingers, rail_side, tap_edge):
 
     for j, strip in enumerate(strips):
         rect(M1, strip - 0.145, y + 0.1, strip + 0.145, y + W - 0.1)
-        rect(M2, strip - PAD / 2, y, strip + PAD / 2, y + W)
+        rect(M2, strip - STRAP / 2, y, strip + STRAP / 2, y + W)
         for via_y in steps(y + 0.3, y + W - 0.3):
             square(VIA1, strip, via_y, CUT)
         if j not in drains:
