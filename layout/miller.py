@@ -81,7 +81,7 @@ for side in (-1, 1):
     ends.append([pad.moved(pya.DVector(x, res_y)) for pad in pads])
 
 land_y = res_y + RES_L + 3.0
-for side, (low, high) in zip((-1, 1), ends):
+for side, (_, high) in zip((-1, 1), ends):
     x = centre + side * OFFSET
     landing(x, land_y)
     rect(M1, high.left, high.bottom, high.right, land_y)

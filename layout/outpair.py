@@ -116,7 +116,7 @@ p_width = (p_fingers + 2) * PITCH + 0.3
 n_width = (n_fingers + 2) * PITCH + 0.3
 x_p = LEAD
 x_n = x_p + (p_width - n_width) / 2
-left, right = x_p - LEAD, x_p + p_width + 0.6
+left = x_p - LEAD
 
 ptap_y = 0.3
 y_n = ptap_y + 0.78 + TAP_GAP
