@@ -33,6 +33,7 @@ PAD = 0.39
 CUT = 0.19
 TRACK0, TRACK_PITCH = 0.8, 1.1   # M2 tracks over the activ
 TRUNK_PITCH = 0.9
+RES_L = 376.5
 RES_PITCH = 2.5
 
 # M2 track of each net over a row's activ
@@ -291,7 +292,7 @@ def tail_row(x, y, tap_top):
 
 
 def resistor(net, x, y):
-    cell = place("rhigh", x, y, rotation=1, w="1u", l="376.5u", b="0")
+    cell = place("rhigh", x, y, rotation=1, w="1u", l=um(RES_L), b="0")
     trans = pya.DTrans(1, False, x, y)
     pads = [trans * shape.dbbox() for shape in cell.shapes(layer(M1)).each()]
     pads.sort(key=lambda box: box.center().x)
@@ -303,47 +304,56 @@ def resistor(net, x, y):
 # PLACEMENT
 # Rows from the bottom: resistors, sinks, input pair (tail well), bias and mirror (vdd well).
 # Each row has its tap below it, under the bottom gate rail, where its dummies tie down.
-def device_rows(rows, y, net, tap_height, well_top=False):
+TAP_LEFT = -0.5
+TAP_RIGHT = 2 * width([10.0] * 2) + 5 * width([10.0] * 6) + 6 * GAP + 0.5  # the sink rows, the widest
+PAIR_WIDTH = width([10.0] * 32)
+MIRROR_WIDTH = 2 * width([2.0] * 2) + width([2.0] * 10 + [10.0] * 20) + 2 * GAP
+TAIL_WIDTH = 4 * width([10.0] * 2) + width([6.0] * 4) + width([6.0] * 2) + 5 * GAP
+
+
+def centred(row_width):
+    return (TAP_RIGHT - 0.5 - row_width) / 2
+
+
+def device_rows(rows, y, net, tap_height):
     for draw in rows:
         tap_bottom = y
         y = tap(net, TAP_LEFT, TAP_RIGHT, y, tap_height) + TAP_GAP
-        right = draw(y, tap_bottom + tap_height - 0.1)
-        ends.append(right)
+        draw(y, tap_bottom + tap_height - 0.1)
         y += W + RAIL_GAP
     return tap(net, TAP_LEFT, TAP_RIGHT, y, tap_height)
 
 
-TAP_LEFT, TAP_RIGHT = -0.5, 363.0
-ends = []
-
+# resistors, vss ends on the left
 y = tap("vss", TAP_LEFT, TAP_RIGHT, 0.0, PTAP_L)
-vss_ends = []
-resistor_ends = []
+vss_ends, resistor_ends = [], []
 for k, net in enumerate(RESISTORS):
-    left, right = resistor(net, 378.0, y + 1.5 + k * RES_PITCH)
+    left, right = resistor(net, 1.5 + RES_L, y + 1.5 + k * RES_PITCH)
     vss_ends.append(left)
     resistor_ends.append(right)
 y += 1.5 + len(RESISTORS) * RES_PITCH
 tgo_bottom = y - 0.7
-y = tap("vss", TAP_LEFT, TAP_RIGHT, y, PTAP_L)
-rect(M1, vss_ends[0].x - 0.2, PTAP_L / 2, vss_ends[0].x + 0.2, y - PTAP_L / 2)
+y = tap("vss", TAP_LEFT, TAP_RIGHT, y, PTAP_L) - PTAP_L
+rect(M1, vss_ends[0].x - 0.2, PTAP_L / 2, vss_ends[0].x + 0.2, y + PTAP_L / 2)
 for point in vss_ends:
     rect(M1, point.x - 0.3, point.y - 0.2, point.x + 0.3, point.y + 0.2)
-y -= PTAP_L
 
-sink_draws = [lambda y0, tap_top, sites=sites: sink_row(sites, 0.0, y0, tap_top) for sites in reversed(SINK_ROWS)]
-y = device_rows(sink_draws, y, "vss", PTAP_L)
+# sinks
+y = device_rows([lambda y0, tap_top, sites=sites: sink_row(sites, 0.0, y0, tap_top)
+                 for sites in reversed(SINK_ROWS)], y, "vss", PTAP_L)
 
+# input pair
 y += WELL_GAP + 1.0
 tail_well_bottom = y - 1.0
-pair_draws = [lambda y0, tap_top, row=row: pair_row(row, PAIR_ROWS[row], 15.0, y0, tap_top) for row in (1, 0)]
-y = device_rows(pair_draws, y, "tail", NTAP_L)
+y = device_rows([lambda y0, tap_top, row=row: pair_row(row, PAIR_ROWS[row], centred(PAIR_WIDTH), y0, tap_top)
+                 for row in (1, 0)], y, "tail", NTAP_L)
 tail_well_top = y + 1.0
 
+# bias, tail and mirror
 y += 2.0 + WELL_GAP
 vdd_well_bottom = y - 1.0
-y = device_rows([lambda y0, tap_top: tail_row(0.0, y0, tap_top),
-                 lambda y0, tap_top: mirror_row(59.0, y0, tap_top)], y, "vdd", NTAP_L)
+y = device_rows([lambda y0, tap_top: tail_row(centred(TAIL_WIDTH), y0, tap_top),
+                 lambda y0, tap_top: mirror_row(centred(MIRROR_WIDTH), y0, tap_top)], y, "vdd", NTAP_L)
 vdd_well_top = y + 1.0
 
 rect(NWELL, TAP_LEFT - 1.0, tail_well_bottom, TAP_RIGHT + 1.0, tail_well_top)
