@@ -31,8 +31,9 @@ Iprobe 0 x dc 0 ac 0
 .control
 save v(x) v(xa) i(Vprobe)
 
-* Phase margins are folded into -180 to 180 degrees, so that a loop whose
-* phase has wrapped past -180 at crossover reads negative.
+* Each point's measures have names of their own, since a failed meas keeps the
+* value of an earlier one. Phase margins are folded into -180 to 180 degrees, so
+* that a loop whose phase has wrapped past -180 at crossover reads negative.
 foreach point 0 1 2
   if $point = 0
     alter Iforce dc = 0
@@ -62,9 +63,10 @@ foreach point 0 1 2
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
-  meas ac fu when loop_db=0
-  meas ac phase find loop_phase when loop_db=0
-  let pm = 180 + phase
+  meas ac fu_$point when loop_db=0
+  meas ac phase_$point find loop_phase when loop_db=0
+  let pm = 180 + phase_$point
+  let fu = fu_$point
   let pm = pm - 360 * floor((pm + 180) / 360)
   echo "pm_ccii_deg = $&pm"
   echo "fu_ccii_hz = $&fu"
