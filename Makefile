@@ -7,6 +7,7 @@ BUILD := build/rtl
 CONFIG := signoff/bril.toml
 CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
+OPAMP_GDS := build/layout/bril_opamp.gds
 
 .PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings bias-range records powerup-records model-records datasheet-plots
 
@@ -48,14 +49,19 @@ flow:
 
 # CCII- CORE LAYOUT
 # The kit's PCells (SG13_dev) load only inside KLayout, so the layout script runs in klayout -zz.
-layout: $(CORE_GDS)
+layout: $(CORE_GDS) $(OPAMP_GDS)
 
 $(CORE_GDS): layout/ccii_core.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
 
-rules: $(CORE_GDS)
+$(OPAMP_GDS): layout/opamp.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
+
+rules: $(CORE_GDS) $(OPAMP_GDS)
 	$(PYTHON) scripts/check_rules.py $(CORE_GDS)
+	$(PYTHON) scripts/check_rules.py $(OPAMP_GDS)
 
 layout-png: $(CORE_GDS)
 	$(PYTHON) scripts/layout_png.py $(CORE_GDS) doc/ccii_core_layout.png
