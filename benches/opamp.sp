@@ -20,6 +20,9 @@ Xvcm vcm en_h en_hb vdd vss bril_vcm
 XMD icmp icmp vss vss sg13_hv_nmos w=2u l=4u  $ the comparator's bias diode
 Vprobe sa s dc 0 ac 0
 Iprobe vss s dc 0 ac 0
+* At ss_cold the first operating point failed every stepping method without this,
+* and the transient fallback left out at -0.3 V.
+.nodeset v(out)=0 v(s)=0 v(x)=0
 
 .control
 save v(out) v(s) v(sa) i(Vprobe)
