@@ -19,7 +19,7 @@ WELL_CHANNEL_MIN = 6.0       # a channel where an NWell edge or the TGO edge is 
 RES_PITCH = 2.4
 RES_GAP = 14.0               # between the two resistor groups, for their stubs
 
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+POLY, CONT = (5, 0), (6, 0)
 M1, VIA1, M2, VIA2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, TGO = (31, 0), (44, 0)
 TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
@@ -163,7 +163,8 @@ def sink(name, drain, source):
 
 
 # ROWS, TOP TO BOTTOM
-# Each P (PMOS) row sits in the vdd well except the input pair's, whose well is tail.
+# The PMOS rows share the vdd well, except the input pair's, whose well is on tail.
+# Tail row by drain: XMHP, XMT1-4, XMB1, XMTD, XMB2, XMT5-8, XMDP
 TAIL_ROW = ["holdb", "tail", "tail", "tail", "tail", "ib", "tb", "nb", "tail", "tail", "tail", "tail", "hold"]
 TAIL_GATE = {"holdb": "ib", "tail": "tb", "ib": "ib", "tb": "tb", "nb": "ib", "hold": "ib"}
 tail_units = [[dummy(10, 10)]] + [pmos_unit(net, TAIL_GATE[net]) for net in TAIL_ROW] + [
@@ -189,12 +190,9 @@ pair_rows = [[[dummy(10, 5, 2)]] + [[PAIR[site]] for site in sites] + [[dummy(10
 SINK_SITES = ["43HBH34", "344T334"]
 SINK_NETS = {"3": ("na", "s3"), "4": ("gn", "s4"), "B": ("nb", "sb"), "T": ("tb", "str"), "H": ("hold", "sd")}
 sink_rows = []
-for sites in SINK_SITES:
-    units = [[dummy(10, 10)]]
-    for site in sites:
-        units.append(sink(f"stack{sum(len(r) for r in sink_rows) + len(units)}", *SINK_NETS[site]))
-    units.append([dummy(10, 10)])
-    sink_rows.append(units)
+for row, sites in enumerate(SINK_SITES):
+    stacks = [sink(f"stack{row}_{k}", *SINK_NETS[site]) for k, site in enumerate(sites)]
+    sink_rows.append([[dummy(10, 10)]] + stacks + [[dummy(10, 10)]])
 sink_rows[1] += [
     [mos(10, 2, "vabn", "na", "ma")],            # XMFN
     [mos(5, 2, "vabn", "gn", "gp")],             # class-AB NMOS
@@ -262,9 +260,8 @@ def channel_height(nets, minimum=CHANNEL_MIN):
     return max(minimum, len(nets) * TRACK_PITCH + 1.0)
 
 
-tracks = []              # (net, y, stub points)
+tracks = []              # (net, y) of every track that meets a spine
 taps = []                # (net, centre y)
-supply_points = defaultdict(list)
 
 
 def tap_row(kind, bottom, right, net):
@@ -277,8 +274,7 @@ def tap_row(kind, bottom, right, net):
 res_cell = pcell("rhigh", **RES_PARAMS)
 res_box = res_cell.dbbox()
 res_length = res_box.height()
-res_pads = [shape.dbbox() for index in layout.layer_indexes() if layout.get_info(index).is_equivalent(pya.LayerInfo(*M1))
-            for shape in res_cell.shapes(index).each()]
+res_pads = [shape.dbbox() for shape in res_cell.shapes(layer(M1)).each()]
 
 row_right = [row_x0 + sum(unit_width(unit) for unit in row["units"]) + GAP * (len(row["units"]) - 1)
              for row in ROWS]
@@ -289,7 +285,6 @@ right = max(row_right + [res_right]) + 1.5
 res_stubs = defaultdict(list)
 y = tap_row("n", 0.0, right, "vss")
 res_bottom = y + 1.5
-res_ends = []
 for group, nets in enumerate((RES_LEFT, RES_RIGHT)):
     x = row_x0 + group * (res_length + RES_GAP)
     outer = []
@@ -311,6 +306,8 @@ res_top = res_bottom + (len(RES_LEFT) - 1) * RES_PITCH + res_box.width()
 
 
 # CHANNELS
+# Every terminal rises on Metal2 into the channel above its row, where each net has one
+# Metal3 track. Metal2 spines left of the rows join the channels and the taps.
 def channel(nets, base, points, minimum=CHANNEL_MIN):
     for k, net in enumerate(nets):
         track_y = base + 0.5 + k * TRACK_PITCH
