@@ -15,7 +15,7 @@ CUT = 0.19
 SPINE_X0 = 1.0
 ROW_X0 = 4.0                 # right of the last spine
 CHANNEL_MIN = 3.0
-WELL_CHANNEL_MIN = 6.0       # a channel where an NWell edge or the TGO edge is crossed
+WELL_CHANNEL_MIN = 6.0       # a channel that an NWell edge crosses
 RES_PITCH = 2.4
 RES_GAP = 14.0               # between the two resistor groups, for their stubs
 
@@ -193,14 +193,6 @@ sink_rows = []
 for row, sites in enumerate(SINK_SITES):
     stacks = [sink(f"stack{row}_{k}", *SINK_NETS[site]) for k, site in enumerate(sites)]
     sink_rows.append([[dummy(10, 10)]] + stacks + [[dummy(10, 10)]])
-sink_rows[1] += [
-    [mos(10, 2, "vabn", "na", "ma")],            # XMFN
-    [mos(5, 2, "vabn", "gn", "gp")],             # class-AB NMOS
-    [mos(1, 1, "hold", "vss", "holdb")],
-    [mos(1, 1, "hold", "vss", "gn")],
-    [mos(1, 1, "hold", "vss", "vabn")],
-    [dummy(1, 1)],
-]
 
 ROWS = [
     dict(name="tail", kind="p", tap="vdd", units=tail_units),
@@ -212,6 +204,16 @@ ROWS = [
 RES_LEFT = ["s3", "s4", "s3", "sb", "s4", "s3", "s4"]
 RES_RIGHT = ["s4", "s3", "sd", "str", "sd", "s3", "s4"]
 RES_PARAMS = dict(w="1u", l="105.9u", b="0", ps="0.18u")
+
+# The remaining NMOS stand right of the resistors, on the resistors' tap and channel.
+misc_row = dict(name="misc", kind="n", tap="vss", units=[
+    [mos(10, 2, "vabn", "na", "ma")],            # XMFN
+    [mos(5, 2, "vabn", "gn", "gp")],             # class-AB NMOS
+    [mos(1, 1, "hold", "vss", "holdb")],
+    [mos(1, 1, "hold", "vss", "gn")],
+    [mos(1, 1, "hold", "vss", "vabn")],
+    [dummy(1, 1)],
+])
 
 
 # NETS TO WIRE
@@ -231,7 +233,7 @@ def terminals(row):
 
 
 count = defaultdict(int)
-for row in ROWS:
+for row in ROWS + [misc_row]:
     for net in terminals(row):
         count[net] += 1
 for net in RES_LEFT + RES_RIGHT:
@@ -243,7 +245,7 @@ def routed(net):
 
 
 channel_nets = [sorted({net for net in terminals(row) if routed(net)}) for row in ROWS]
-channel_nets.append(sorted(set(RES_LEFT + RES_RIGHT)))
+channel_nets.append(sorted(set(RES_LEFT + RES_RIGHT) | {net for net in terminals(misc_row) if routed(net)}))
 seen_in = defaultdict(int)
 for nets in channel_nets:
     for net in nets:
@@ -276,10 +278,12 @@ res_box = res_cell.dbbox()
 res_length = res_box.height()
 res_pads = [shape.dbbox() for shape in res_cell.shapes(layer(M1)).each()]
 
-row_right = [row_x0 + sum(unit_width(unit) for unit in row["units"]) + GAP * (len(row["units"]) - 1)
-             for row in ROWS]
-res_right = row_x0 + 2 * res_length + RES_GAP
-right = max(row_right + [res_right]) + 1.5
+def row_width(units):
+    return sum(unit_width(unit) for unit in units) + GAP * (len(units) - 1)
+
+
+misc_x = row_x0 + 2 * res_length + RES_GAP + 2 * GAP
+right = max([row_x0 + row_width(row["units"]) for row in ROWS] + [misc_x + row_width(misc_row["units"])]) + 1.5
 
 # RESISTORS
 res_stubs = defaultdict(list)
@@ -304,6 +308,11 @@ for group, nets in enumerate((RES_LEFT, RES_RIGHT)):
     rect(M1, outer[0].left, y - 0.1, outer[0].right, outer[-1].top)
 res_top = res_bottom + (len(RES_LEFT) - 1) * RES_PITCH + res_box.width()
 
+x = misc_x
+for unit in misc_row["units"]:
+    draw_unit("n", unit, x, y + TAP_TOP, "vss", y - 0.1, res_stubs)
+    x += unit_width(unit) + GAP
+
 
 # CHANNELS
 # Every terminal rises on Metal2 into the channel above its row, where each net has one
@@ -324,8 +333,7 @@ def channel(nets, base, points, minimum=CHANNEL_MIN):
     return base + channel_height(nets, minimum)
 
 
-# The resistor channel also keeps the thick-oxide edge away from the resistors.
-bottom = channel(channel_nets[-1], res_top + 0.5, res_stubs, WELL_CHANNEL_MIN)
+bottom = channel(channel_nets[-1], res_top + 0.5, res_stubs)
 
 # DEVICE ROWS
 extent = {}
@@ -346,7 +354,7 @@ for index in reversed(range(len(ROWS))):
 # WELLS AND THICK OXIDE
 for first, last in (("mirror", "tail"), ("pair2", "pair0")):
     rect(NWELL, -1.0, extent[first][0] - 0.8, right + 1.0, extent[last][1] + 1.0)
-rect(TGO, -1.5, extent["sink1"][0] - 0.7, right + 1.5, extent["tail"][1] + 1.5)
+rect(TGO, -1.5, -0.7, right + 1.5, extent["tail"][1] + 1.5)
 
 # SPINES AND PORTS
 for net, x in spine_x.items():
