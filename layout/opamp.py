@@ -200,8 +200,9 @@ ROWS = [
 ] + [dict(name=f"pair{k}", kind="p", tap="tail", units=units) for k, units in enumerate(pair_rows)] + [
     dict(name=f"sink{k}", kind="n", tap="vss", units=units) for k, units in enumerate(sink_rows)]
 
-# Resistor groups, bottom to top: the left group has vss at its left ends, the right group at its right ends
-RES_LEFT = ["s3", "s4", "s3", "sb", "s4", "s3", "s4"]
+# Resistor groups, bottom to top, with the s3 and s4 units on one centroid. The left group
+# has vss at its left ends, the right group at its right ends.
+RES_LEFT = ["s3", "s4", "s4", "sb", "s3", "s3", "s4"]
 RES_RIGHT = ["s4", "s3", "sd", "str", "sd", "s3", "s4"]
 RES_PARAMS = dict(w="1u", l="105.9u", b="0", ps="0.18u")
 
