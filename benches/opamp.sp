@@ -1,8 +1,9 @@
 A1 loop gain of the filter with the drawn op-amp, Tian probe, at three output levels
 
 * bril_filter opened at A1's inverting input as in the stability bench, with
-* the source offset so that out sits at vdd/2 and at vdd/2 +- 1.2 V. The other
-* blocks are schematic. Code 0 puts the lowest resistance on X and on out.
+* the source at mid-supply and 1.2 V either side of it, which puts out at vdd/2
+* and about 1.19 V either side. The other blocks are schematic. Code 0 puts the
+* lowest resistance on X and on out.
 
 .param code=0
 .include benches/supply.inc
