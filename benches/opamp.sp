@@ -1,9 +1,8 @@
 A1 loop gain of the filter with the drawn op-amp, Tian probe, at three output levels
 
 * bril_filter opened at A1's inverting input as in the stability bench, with
-* the source at mid-supply and 1.2 V either side of it, which puts out at vdd/2
-* and about 1.19 V either side. The other blocks are schematic. Code 0 puts the
-* lowest resistance on X and on out.
+* out at vdd/2 and at vdd/2 +- 1.2 V. The other blocks are schematic. Code 0
+* puts the lowest resistance on X and on out.
 
 .param code=0
 .include benches/supply.inc
@@ -28,7 +27,8 @@ Iprobe vss s dc 0 ac 0
 .control
 save v(out) v(s) v(sa) i(Vprobe)
 
-* The filter inverts, so a source offset of -1.2 V puts out 1.2 V above mid-supply.
+* The gain from source to out is about -0.988 at code 0, so the source sits
+* 1.215 V off mid-supply, which puts out within 3 mV of 1.2 V off it at every corner.
 * Phase margins are folded into -180 to 180 degrees, so that a loop whose phase
 * has wrapped past -180 at crossover reads negative.
 set keepopinfo
@@ -37,10 +37,10 @@ foreach point 0 1 2
     alter Voffset dc = 0
   end
   if $point = 1
-    alter Voffset dc = -1.2
+    alter Voffset dc = -1.215
   end
   if $point = 2
-    alter Voffset dc = 1.2
+    alter Voffset dc = 1.215
   end
 
   * VOLTAGE PROBE
