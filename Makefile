@@ -8,7 +8,7 @@ CONFIG := signoff/bril.toml
 CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
 # Each drawn leaf bril_NAME is written by layout/NAME.py
-DRAWN := ccii_core opamp_ccii miller_ccii miller outpair
+DRAWN := ccii_core opamp_ccii miller_ccii opamp miller outpair
 DRAWN_GDS := $(DRAWN:%=build/layout/bril_%.gds)
 
 .PHONY: all rtl ctrl-order unit layout rules layout-png trim signoff test crossings bias-range records powerup-records model-records datasheet-plots
