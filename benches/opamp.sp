@@ -29,8 +29,9 @@ save v(out) v(s) v(sa) i(Vprobe)
 
 * The gain from source to out is about -0.988 at code 0, so the source sits
 * 1.215 V off mid-supply, which puts out within 3 mV of 1.2 V off it at every corner.
-* Phase margins are folded into -180 to 180 degrees, so that a loop whose phase
-* has wrapped past -180 at crossover reads negative.
+* Each point's measures have names of their own, since a failed meas keeps the
+* value of an earlier one. Phase margins are folded into -180 to 180 degrees, so
+* that a loop whose phase has wrapped past -180 at crossover reads negative.
 set keepopinfo
 foreach point 0 1 2
   if $point = 0
@@ -61,9 +62,10 @@ foreach point 0 1 2
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
-  meas ac fu when loop_db=0
-  meas ac phase find loop_phase when loop_db=0
-  let pm = 180 + phase
+  meas ac fu_$point when loop_db=0
+  meas ac phase_$point find loop_phase when loop_db=0
+  let pm = 180 + phase_$point
+  let fu = fu_$point
   let pm = pm - 360 * floor((pm + 180) / 360)
   echo "fu_filter_hz = $&fu"
   echo "pm_filter_deg = $&pm"
