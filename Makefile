@@ -5,7 +5,6 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 BUILD := build/rtl
 CONFIG := signoff/bril.toml
-CORE_CONFIG := signoff/bril_ccii_core.toml
 CORE_GDS := build/layout/bril_ccii_core.gds
 # Each drawn leaf bril_NAME is written by layout/NAME.py
 DRAWN := ccii_core opamp_ccii miller_ccii opamp miller outpair
@@ -73,20 +72,24 @@ trim: rtl
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # SIGN-OFF
-# Every bench at every corner and sample of both configurations, then the open
-# items and each bench's run time. The two configurations write to folders of
-# their own, so the drawn core's runs alongside the whole IP's, and each log is
-# printed once both have ended.
+# Every bench at every corner and sample of every configuration, then the open
+# items and each bench's run time. The configurations write to folders of their
+# own, so the drawn blocks' runs go alongside the whole IP's, and each log is
+# printed once all have ended.
+BLOCK_CONFIGS := bril_ccii_core bril_opamp_ccii bril_opamp
 signoff: rtl layout rules
 	mkdir -p build
-	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	jobs=""; for config in $(BLOCK_CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 & jobs="$$jobs $$!"; \
+	done; \
 	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
-	wait $$core || status=1; \
-	cat build/signoff_core.log build/signoff.log; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff_$$config.log; done; \
+	cat build/signoff.log; \
 	exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@$(PYTHON) scripts/bench_times.py build/signoff/bril_ccii_core build/signoff/bril
+	@$(PYTHON) scripts/bench_times.py $(BLOCK_CONFIGS:%=build/signoff/%) build/signoff/bril
 
 test: rtl ctrl-order unit signoff
 
