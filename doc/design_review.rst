@@ -260,7 +260,7 @@ The landed design was read again as at a design review, with a clean-clone CI ru
    * - S1
      - During power-up A1's sink bias charged slowly while its tail was already on, so the input pair lifted gn1 with gp1 low and the output pair carried 1.6 mA (largest 1 us mean, 10.5 us, tt). That current closed a local loop through the nulling resistors, which had to sit in a narrow window.
      - serious
-     - A1's tail is mirrored from a copy of a sink unit, and a start-up hold keeps the output-pair gates and the class-AB pair off until the sinks carry half their current. The surge is gone, and the nulling resistors moved from 20 to 25 kOhm.
+     - A1's tail is mirrored from a copy of a sink unit, and a start-up hold keeps the output-pair gates and the class-AB pair off until the sinks carry half their current. The surge is gone (at most 0.233 mA over the 16 crossings), and the nulling resistors moved from 20 to 25 kOhm. At 0.75 and 1.25 times that value the filter loop keeps 56.3 and 69.4 degrees at ff_hot.
      - trim bench (powerup_current, the largest 1 us mean of the vdd current over power-up, calibration and en's return, at most 0.5 mA at every corner); power-up at the 16 crossings and stability and power-up with the nulling resistors at 0.75 and 1.25 times their value (`make powerup-records`, doc/crossings.md)
    * - S2
      - From a checkout path with capital letters ngspice lower-cased the controller's .vvp path, Icarus could not open it, and the transient ran on with no controller (one run hung).
@@ -276,11 +276,11 @@ The landed design was read again as at a design review, with a clean-clone CI ru
      - The datasheet's restart row, the L6 row of this table and the README's CI figures were stale.
      - minor
      - Corrected, each naming its run.
-     - the documents
+     - the README's results and CI figures and the datasheet's tables and modes, from the CI run of 2026-12-25 on commit 5020e22
    * - S5
      - The 8 uVrms stretch row was missed at 8.56 uVrms, with A2's flicker noise and A1's thermal noise the largest shares after the output mirrors.
      - moderate
-     - A1's input pair has four times its W/L in the same area. A2's changes and the attempts are in the design notes (Op-amp noise).
+     - A1's input pair has four times its W/L in the same area, which took the noise at tt to 8.21 uVrms. The bias-range repair (S7) then raised I_X and the mirrors' noise, and the CI figure at tt is the README's. Three recorded attempts missed 8 uVrms, and the analysis in the design notes (Op-amp noise) puts it out of reach with the present I_X, so the row stays printed as missed with its best figure, and it stands in signoff/pending.
      - trim bench (noise_typical_8uv, vn_uv with its split)
    * - S6
      - Two input units of the core's 32:1 mirrors end their abutted chains, so their diffusion ends differ from the others'.
@@ -290,5 +290,5 @@ The landed design was read again as at a design review, with a clean-clone CI ru
    * - S7
      - With 0.8 uA into ibias the step rows failed at ff_hot (X excursion 53.97 mV against 50, peak slope ratio 0.892 against 0.9).
      - serious
-     - See the design notes (Op-amp and CCII- loop). The datasheet states the bias range of 0.8 to 1.2 uA.
-     - trim, stability and step at 0.8 and 1.2 uA at every corner (`make bias-range`, doc/crossings.md)
+     - A2 runs at 1.5 times its bias with 20 pF of compensation, and the X-pair reference is 1.34 times stronger, so I_X and A2's bandwidth both rise (design notes, Op-amp and CCII- loop). The datasheet states the bias range of 0.8 to 1.2 uA. At 0.8 uA and ff_hot the X excursion is 42.2 mV and the slope ratio 0.907.
+     - trim, stability and step at 0.8 and 1.2 uA at every corner (`make bias-range`, doc/crossings.md, 2026-12-25)

@@ -36,51 +36,57 @@ H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The datasheet, [doc/
 
 ## Results
 
-The figures come from the CI run of 2026-12-24 on commit 5232e63 (`.ci/run` on a clean clone, which runs `make test`), unless a row names another run. Every bench simulates the drawn CCII- core from its extracted netlist and every other block from its schematic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). The margin is the distance of the worst figure from its limit.
+The figures come from the CI run of 2026-12-25 on commit 5020e22 (`.ci/run` on a clean clone, which runs `make test`), unless a row names another run. Every bench simulates the drawn CCII- core from its extracted netlist and every other block from its schematic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). The margin is the distance of the worst figure from its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin |
 |---|---|---|---|---|---|
 | Function after power-up, reset and calibration | works | works | works | works | |
-| Cutoff after trim | 94 to 106 Hz | 99.75 Hz | 100.25 Hz | 102.06 Hz | 3.9 Hz |
-| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.97 to 103.73 Hz | | | 2.3 Hz |
-| Cutoff after trim within 3% (stretch) | 97 to 103 Hz | 99.75 Hz | 100.25 Hz | 102.06 Hz | met at the corners; missed by 4 of 16 crossings and by samples at tt and ff_hot |
+| Cutoff after trim | 94 to 106 Hz | 98.63 Hz | 99.24 Hz | 100.55 Hz | 4.6 Hz |
+| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.30 to 101.79 Hz | | | 4.2 Hz |
+| Cutoff after trim within 3% (stretch) | 97 to 103 Hz | 98.63 Hz | 99.24 Hz | 100.55 Hz | met at the corners and by the 20 samples at tt; missed at 4 of 16 crossings and by samples at ff_hot in the records of an earlier design |
 | Trim code | | 14 | 4 | 26 | |
-| Calibration cycles | at most 200 | 80 | 80 | 80 | 120 |
+| Calibration cycles | at most 200 | 83 | 83 | 83 | 117 |
 | Transitions after done (code, gated clock, comparator) | 0 | 0 | 0 | 0 | |
-| Output noise, 0.5 Hz to 10 kHz | 10 uVrms at tt, 13 at every corner | 8.56 uVrms | 7.80 uVrms | 9.61 uVrms | 1.45 uVrms at tt |
-| Output noise at tt (stretch) | 8 uVrms | 8.56 uVrms | | | missed by 0.56 uVrms |
-| Noise of the plain active-RC filter, same bench | | 13.61 uVrms | 12.40 uVrms | 15.34 uVrms | |
-| Noise advantage over the plain filter | at least 2.2 dB at tt | 4.03 dB | 4.03 dB | 4.06 dB | 1.83 dB |
-| THD at 1.0 Vpp, 20 Hz, code 0 | at most -50 dB | -64.8 dB | -60.8 dB | -65.9 dB | 10.8 dB |
-| HD2, HD3 of the same | | -68.2, -75.4 dB | -62.0, -77.9 dB | -71.3, -72.3 dB | |
-| Untrimmed output offset, mean +- 3 sigma of 30 samples | -20 to 20 mV | -2.33 to 0.38 mV | | | 17.7 mV |
-| Phase margin, filter loop (out = vdd/2, vdd/2 +- 1 V) | at least 55 deg | 71.7 deg | 82.7 deg | 61.0 deg | 6.0 deg |
-| Phase margin, CCII- loop (0 and +-1.2 uA into X) | at least 55 deg | 67.2 deg | 70.6 deg | 63.9 deg | 8.9 deg |
-| X excursion on 1 V steps both ways with 100 us edges | at most 50 mV | 40.2 mV | 38.6 mV | 44.7 mV | 5.3 mV |
-| Peak output slope on those steps, times tau, over 1 V | at least 0.9 | 0.925 | 0.926 | 0.908 | 0.008 |
-| Supply current after calibration | at most 160 uA at tt | 64.9 uA | 57.3 uA | 73.8 uA | 95 uA |
-| Supply current with en low (project's own) | at most 1 uA | 0.007 uA | 0.006 uA | 0.032 uA | 0.97 uA |
+| Output noise, 0.5 Hz to 10 kHz | 10 uVrms at tt, 13 at every corner | 8.62 uVrms | 7.85 uVrms | 9.65 uVrms | 1.38 uVrms at tt |
+| Output noise at tt (stretch) | 8 uVrms | 8.62 uVrms | | | missed by 0.62 uVrms |
+| Noise of the plain active-RC filter, same bench | | 13.32 uVrms | 12.13 uVrms | 15.00 uVrms | |
+| Noise advantage over the plain filter | at least 2.2 dB at tt | 3.78 dB | 3.78 dB | 3.83 dB | 1.58 dB |
+| THD at 1.0 Vpp, 20 Hz, code 0 | at most -50 dB | -65.2 dB | -60.9 dB | -66.8 dB | 10.9 dB |
+| HD2, HD3 of the same | | -68.2, -77.7 dB | -62.0, -80.6 dB | -71.5, -74.1 dB | |
+| Untrimmed output offset, mean +- 3 sigma of 30 samples | -20 to 20 mV | -2.83 to 0.51 mV | | | 17.2 mV |
+| Phase margin, filter loop (out = vdd/2, vdd/2 +- 1 V) | at least 55 deg | 78.7 deg | 93.5 deg | 62.9 deg | 7.9 deg |
+| Phase margin, CCII- loop (0 and +-1.2 uA into X) | at least 55 deg | 67.7 deg | 71.1 deg | 64.5 deg | 9.5 deg |
+| X excursion on 1 V steps both ways with 100 us edges | at most 50 mV | 31.3 mV | 30.6 mV | 34.6 mV | 15.4 mV |
+| Peak output slope on those steps, times tau, over 1 V | at least 0.9 | 0.935 | 0.938 | 0.921 | 0.021 |
+| Supply current after calibration | at most 160 uA at tt | 68.0 uA | 60.3 uA | 76.9 uA | 92 uA |
+| Largest 1 us mean of the vdd current, power-up to en's return (project's own) | at most 0.5 mA | 0.179 mA | 0.100 mA | 0.155 mA | 0.32 mA |
+| Supply current with en low (project's own) | at most 1 uA | 0.014 uA | 0.012 uA | 0.040 uA | 0.96 uA |
 | Code change through power-down (project's own) | 0 | 0 | 0 | 0 | |
-| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.12 ms | 1.02 ms | 1.12 ms | 6.9 ms |
-| Model cutoff against the transistors | at most 3% | 0.042% | 0.004% | 0.105% | 2.89% |
-| Model noise against .noise, 1 Hz to 10 kHz (project's own) | at most 10% | 2.4% | 2.4% | 2.4% | 7.6% |
-| Model step slope against the transistors (project's own) | at most 5% | 0.68% | 0.67% | 0.87% | 4.1% |
+| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.20 ms | 1.06 ms | 1.28 ms | 6.7 ms |
+| Model cutoff against the transistors | at most 3% | 0.020% | 0.003% | 0.056% | 2.94% |
+| Model noise against .noise, 1 Hz to 10 kHz (project's own) | at most 10% | 2.3% | 2.3% | 2.3% | 7.7% |
+| Model step slope against the transistors (project's own) | at most 5% | 2.09% | 2.34% | 0.71% | 2.7% |
 | Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | |
-| Routed controller: worst slack, slow and fast Liberty with 5% derate | at least 0 ns | 0.274 ns slow, 0.116 ns fast | | | 0.116 ns |
+| Routed controller: worst slack, slow and fast Liberty with 5% derate | at least 0 ns | 0.283 ns slow, 0.118 ns fast | | | 0.118 ns |
 | Routed controller: routing and DRC violations | 0 | 0 | | | |
 | Routed controller netlist in the bench and the reset test (project's own) | 0, 0 | 0, 0 | | | |
 
-The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). With the schematic core instead of the extracted one the noise at tt is 8.55 uVrms and the cutoff 99.44 Hz (`signoff sim signoff/bril.toml trim --corner tt --schematic`, 2026-12-24). The noise at tt splits into the 32:1 output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, tt).
+The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). The noise at tt splits into the 32:1 output mirrors 6.72, A2 3.62, A1 2.50, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 0.99 uVrms (trim bench, tt). The 8 uVrms stretch row stays missed: three recorded attempts and the reason that it is out of reach with the present I_X are in the design notes (Op-amp noise), and the best figure there is 8.21 uVrms at tt, before the bias-range repair raised I_X.
 
-The CCII- block bench gives I_X of 9.91, 9.75 and 10.06 nA, 32:1 ratios of 31.91 to 32.02, a P/N gain mismatch e of -0.06 to +0.20% and a mirror pole of 2.58, 2.92 and 2.12 kHz (tt, ss_cold, ff_hot). The drawn core is 215.8 um by 254.7 um (54,983 um2, doc/ccii_core_layout.png) and passes DRC, LVS and its ratio row in signoff/bril_ccii_core.toml.
+The CCII- block bench gives I_X of 12.11, 11.89 and 12.37 nA, 32:1 ratios of 31.92 to 32.02, a P/N gain mismatch e of -0.06 to +0.17% and a mirror pole of 3.27, 3.68 and 2.72 kHz (tt, ss_cold, ff_hot). The drawn core is 215.8 um by 254.7 um (54,983 um2, doc/ccii_core_layout.png) and passes DRC, LVS and its ratio row in signoff/bril_ccii_core.toml.
 
-Outside CI, `make crossings` ran every bench at the crossings of the specification's ranges (doc/crossings.md). At the 16 combinations of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C, the codes lie between 3 and 27, the trimmed cutoff between 99.4 and 104.2 Hz, the filter loop keeps 60.2 degrees or more and the CCII- loop 60.0 or more. The tightest row there is the X excursion at ff with wcs passives, 3.6 V and 70 C, 49.2 mV against 50. `make records` ran the mismatch records (doc/mismatch.md): the cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples, the noise at tt 8.31 to 8.72 uVrms over 10 samples, and THD at ss_cold -64.9 to -60.4 dB over 5 samples.
+Outside CI, three records were made (doc/crossings.md):
+- `make bias-range` (2026-12-25, commit 674bc3c) ran trim, stability and step with 0.8 and 1.2 uA into ibias at every corner. Every row held but the 8 uVrms stretch row. The tightest figures are the slope ratio at ff_hot with 0.8 uA (0.907), the CCII- loop at ff_hot with 1.2 uA (59.9 degrees) and the filter loop at ff_hot with 0.8 uA (60.2 degrees).
+- `make powerup-records` (2026-12-25, commit 674bc3c) ran the power-up at the 16 crossings: the largest 1 us mean of the vdd current is 0.111 to 0.233 mA, and no node rings. With A1's nulling resistors at 0.75 and 1.25 times 25 kOhm the filter loop keeps 56.3 and 69.4 degrees at ff_hot.
+- `make crossings` ran every bench at the 16 crossings on 2026-12-24, on the design of the specification's landing, before the review repairs. There the codes lay between 3 and 27, the trimmed cutoff between 99.4 and 104.2 Hz, the filter loop kept 60.2 degrees or more and the CCII- loop 60.0 or more, and the tightest row was the X excursion at ff, wcs, 3.6 V, 70 C, 49.2 mV against 50. It has not been run again since.
 
-CI took 27 minutes on 8 cores, and its bench run times add up to 162 core-minutes. The longest items are the 23 trim runs (up to 11 minutes a corner while sharing the machine, because the corner transient goes on into the power-down), the model bench with its planted fault and the stability bench with its planted fault. The two configurations run side by side.
+`make records` ran the mismatch records on 2026-12-24, on the design of the specification's landing (doc/mismatch.md): the cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples, the noise at tt 8.31 to 8.72 uVrms over 10 samples, and THD at ss_cold -64.9 to -60.4 dB over 5 samples. It has not been run again since the review repairs.
 
-Known limits: the corner spread of the mirror-pole shift is not narrowed. With en low and the clock stopped before the controller parks, the comparator and divider stay on until the clock returns, so the datasheet asks for three clock cycles after en falls during calibration. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
+CI took 29 minutes on 8 cores, and its bench run times add up to 168 core-minutes (CI run of 2026-12-25 on commit 5020e22). The longest items are the 23 trim runs (70 core-minutes, up to 11 minutes a corner, because the corner transient goes on into the power-down), the stability bench with its planted fault and the model bench with its planted fault. The two configurations run side by side.
 
-signoff/pending, which CI prints, is empty: every row and part of the specification is built, the three planted faults of signoff/bril.toml and the layout fault of signoff/bril_ccii_core.toml are caught, and both configurations end in SIGNOFF PASS (CI run of 2026-12-24 on commit 5232e63). The stretch rows that are missed (noise at 8 uVrms, cutoff within 3% at some crossings and samples) gate nothing and are recorded above.
+Known limits: the corner spread of the mirror-pole shift is not narrowed. With 1.2 uA into ibias, I_X is about 14.6 nA and misses the 12.5 nA of the ccii_ix stretch row. With en low and the clock stopped before the controller parks, the comparator and divider stay on until the clock returns, so the datasheet asks for three clock cycles after en falls during calibration. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
+
+signoff/pending, which CI prints, lists the figures not yet met: the 8 uVrms stretch row, and the cutoff within 3% at some crossings and samples of the earlier records. Neither gates a configuration, since both are stretch rows. Every row and part of the specification is built, the three planted faults of signoff/bril.toml and the layout fault of signoff/bril_ccii_core.toml are caught, and both configurations end in SIGNOFF PASS (CI run of 2026-12-25 on commit 5020e22).
 
 ## Using it
 
@@ -94,6 +100,7 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | `make rules` | Measures the latch-up tie distance and the wide-metal spacing on the drawn core |
 | `make crossings` | Runs trim and stability at the 16 crossings of the specification's ranges and the other benches at four of them, once, outside CI, and writes doc/crossings.md (about an hour on 8 cores) |
 | `make records` | Runs the mismatch records that are too long for CI (cutoff at ss_cold and ff_hot, noise at tt, THD at ss_cold) and writes doc/mismatch.md |
+| `make bias-range` | Runs trim, stability and step with 0.8 and 1.2 uA into ibias at every corner and writes their section of doc/crossings.md (about 20 minutes with six workers) |
 | `make powerup-records` | Runs the power-up bench (scripts/powerup.py) at the 16 crossings, and the stability and power-up benches with A1's nulling resistors at 0.75 and 1.25 times their value at the three corners, and writes their section of doc/crossings.md (about 40 minutes with six workers) |
 | `make ctrl` | The controller's self-checking bench and reset test in Icarus; `CTRL_SOURCES='NETLIST $(CELL_MODELS)'` runs them on a netlist |
 | `make flow` | Takes bril_ctrl through the kit's stock OpenROAD flow into build/flow, with timing at the slow and fast corners, DRC, and the benches on the routed netlist (about 3 minutes) |

@@ -43,39 +43,42 @@ The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of fou
 Conditions: vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, 0 to 70 C, ibias 1 uA (the rows are also recorded at 0.8 and 1.2 uA, see below), source 10 kOhm, load 20 pF in parallel with 1 MOhm. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, resistors and capacitors at their worst-case sheet values) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives). Every figure is a simulation.
 
 <!-- electrical characteristics: written by scripts/datasheet_table.py -->
-Figures of the CI run of 2026-12-24 on commit 5232e63 (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with the drawn CCII- core extracted, and the model rows compare the real-number model with those.
+Figures of the CI run of 2026-12-25 on commit 5020e22 (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with the drawn CCII- core extracted, and the model rows compare the real-number model with those.
 
 | Characteristic | Limit | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Cutoff after trim | 94 to 106 Hz | 99.75 | 99.75 | 102.06 | Hz |
-| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.97 |  | 103.73 | Hz |
-| Clock cycles from reset release to done | 200 at most | 80 | 80 | 80 |  |
+| Cutoff after trim | 94 to 106 Hz | 98.63 | 98.63 | 100.55 | Hz |
+| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.30 |  | 101.79 | Hz |
+| Clock cycles from reset release to done | 200 at most | 83 | 83 | 83 |  |
 | Transitions after done | 0 | 0 | 0 | 0 |  |
-| Output noise, 0.5 Hz to 10 kHz | 10 at tt, 13 uVrms | 7.80 | 8.56 | 9.61 | uVrms |
-| Noise advantage over a plain active-RC filter, at tt | 2.2 dB at least | 4.03 | 4.03 | 4.03 | dB |
-| THD at 1.0 Vpp, 20 Hz | -50 dB at most | -65.9 | -64.8 | -60.8 | dB |
-| Output offset, mean +- 3 sigma of 30 samples at tt | +-20 mV | -2.33 |  | 0.38 | mV |
-| Phase margin, filter loop, at out = vdd/2 and vdd/2 +- 1 V | 55 deg at least | 61.0 | 71.7 | 83.6 | deg |
-| Phase margin, CCII- loop, at 0 and +-1.2 uA into X | 55 deg at least | 63.9 | 67.2 | 83.9 | deg |
-| X excursion on 1 V steps | 50 mV at most | 38.6 | 40.2 | 44.7 | mV |
-| Peak output slope times tau on 1 V steps | 0.9 at least | 0.908 | 0.925 | 0.958 |  |
-| Supply current after calibration, at tt | 160 uA at most | 64.9 | 64.9 | 64.9 | uA |
-| Supply current with en low | 1 uA at most | 0.006 | 0.007 | 0.031 | uA |
-| Return of out within 10 mV after en rises | 8 ms at most | 1.02 | 1.12 | 1.12 | ms |
-| X pair quiescent current | 7.5 to 12.5 nA | 9.75 | 9.91 | 10.06 | nA |
-| 32:1 ratio, N path, at 100 nA | 31.68 to 32.32 | 31.91 | 31.99 | 32.02 |  |
+| Output noise, 0.5 Hz to 10 kHz | 10 at tt, 13 uVrms | 7.85 | 8.62 | 9.65 | uVrms |
+| Noise advantage over a plain active-RC filter, at tt | 2.2 dB at least | 3.78 | 3.78 | 3.78 | dB |
+| THD at 1.0 Vpp, 20 Hz | -50 dB at most | -66.8 | -65.2 | -60.9 | dB |
+| Output offset, mean +- 3 sigma of 30 samples at tt | +-20 mV | -2.83 |  | 0.51 | mV |
+| Phase margin, filter loop, at out = vdd/2 and vdd/2 +- 1 V | 55 deg at least | 62.9 | 78.7 | 95.1 | deg |
+| Phase margin, CCII- loop, at 0 and +-1.2 uA into X | 55 deg at least | 64.5 | 67.7 | 81.6 | deg |
+| X excursion on 1 V steps | 50 mV at most | 30.6 | 31.3 | 34.6 | mV |
+| Peak output slope times tau on 1 V steps | 0.9 at least | 0.921 | 0.935 | 0.972 |  |
+| Supply current after calibration, at tt | 160 uA at most | 68.0 | 68.0 | 68.0 | uA |
+| Largest 1 us mean of the vdd current, power-up to en's return | 0.5 mA at most | 0.100 | 0.179 | 0.179 | mA |
+| Supply current with en low | 1 uA at most | 0.012 | 0.014 | 0.040 | uA |
+| Return of out within 10 mV after en rises | 8 ms at most | 1.06 | 1.20 | 1.28 | ms |
+| X pair quiescent current | 7.5 to 12.5 nA | 11.89 | 12.11 | 12.36 | nA |
+| 32:1 ratio, N path, at 100 nA | 31.68 to 32.32 | 31.92 | 31.99 | 32.02 |  |
 | 32:1 ratio, P path, at 100 nA | 31.68 to 32.32 | 31.98 | 31.99 | 32.00 |  |
-| Mirror pole | 2 kHz at least | 2.12 | 2.58 | 2.92 | kHz |
-| Model cutoff against the transistors | 3% at most | 0.004 | 0.042 | 0.105 | % |
-| Model noise against .noise | 10% at most | 2.4 | 2.4 | 2.4 | % |
-| Model step slope against the transistors | 5% at most | 0.67 | 0.68 | 0.87 | % |
+| Mirror pole | 2 kHz at least | 2.72 | 3.27 | 3.68 | kHz |
+| Model cutoff against the transistors | 3% at most | 0.003 | 0.020 | 0.056 | % |
+| Model noise against .noise | 10% at most | 2.3 | 2.3 | 2.3 | % |
+| Model step slope against the transistors | 5% at most | 0.71 | 2.09 | 2.34 | % |
 <!-- end of electrical characteristics -->
 
-Outside CI, `make crossings` ran the benches at the 16 crossings of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C (doc/crossings.md). There the codes lie between 3 and 27 and the trimmed cutoff between 99.4 and 104.2 Hz. `make records` ran longer mismatch records (doc/mismatch.md), in which the trimmed cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples.
+With 0.8 and 1.2 uA into ibias every row holds at every corner but the 8 uVrms stretch row (`make bias-range`, 2026-12-25, doc/crossings.md). The tightest figures there are a slope ratio of 0.907 at ff_hot with 0.8 uA and 59.9 degrees in the CCII- loop at ff_hot with 1.2 uA, and the noise at tt is 8.21 uVrms with 0.8 uA and 9.07 with 1.2 uA. At the 16 crossings of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C, the largest 1 us mean of the vdd current during power-up is 0.111 to 0.233 mA (`make powerup-records`, 2026-12-25).
+
+The older records were made on 2026-12-24, before the review repairs, and have not been run again. `make crossings` ran the benches at the 16 crossings (doc/crossings.md), where the codes lay between 3 and 27 and the trimmed cutoff between 99.4 and 104.2 Hz. `make records` ran longer mismatch records (doc/mismatch.md), in which the trimmed cutoff spanned 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples.
 
 ## Calibration
 
-Calibration runs once after rst_n rises with en high, and takes 83 clock cycles at 1 MHz (trim bench at tt, run of 2026-12-24 in build/run/trim_tt).
+Calibration runs once after rst_n rises with en high, and takes 83 clock cycles at 1 MHz (trim bench at every corner, CI run of 2026-12-25 on commit 5020e22).
 
 | Phase | Cycles | What happens |
 |---|---|---|
@@ -83,7 +86,7 @@ Calibration runs once after rst_n rises with en high, and takes 83 clock cycles 
 | each of 5 bits, bit 4 first | 9 | 3 cycles of C_r discharge, exactly 4 cycles of charge from chg_start rising to chg_stop rising, 2 cycles of hold, then the decision |
 | end | 4 | on the last decision the comparator, divider and replica turn off. Three edges later the synchronizer has shown en still high on the edge after the decision, and the clock gate closes. done rises one cycle after that, once the gated clock has stopped low |
 
-The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short. The result therefore truncates toward a shorter tau, so the threshold sits half an LSB and the nominal mirror-pole shift away from the ideal replica to centre the trimmed cutoff. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner, CI run on commit 5232e63).
+The trial bit is kept while C_r lies above the threshold at the decision, that is while the replica is short. The result therefore truncates toward a shorter tau, so the threshold sits half an LSB and the nominal mirror-pole shift away from the ideal replica to centre the trimmed cutoff. After done nothing in the IP switches, and the clock may stop (trim bench, 20 cycles watched after done at every corner, CI run of 2026-12-25 on commit 5020e22).
 
 ![Calibration trace](calibration_trace.png)
 
@@ -93,12 +96,12 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 
 | Condition | Behaviour |
 |---|---|
-| power-up | supplies ramp with rst_n low; the analog part starts from the bias; code is 14 and done is low. A1's output pair is held off until its folding sinks carry half their current, 13 us after the supplies start at tt, so the largest 1 us mean of the vdd current stays at 0.232 mA or less at the 16 crossings (`make powerup-records`, 2026-12-24, doc/crossings.md) |
+| power-up | supplies ramp with rst_n low; the analog part starts from the bias; code is 14 and done is low. A1's output pair is held off until its folding sinks carry half their current, 13 us after the supplies start at tt, so the largest 1 us mean of the vdd current stays at 0.233 mA or less at the 16 crossings (`make powerup-records`, 2026-12-25, doc/crossings.md) |
 | rst_n low | code goes to 14 and done to 0; the gated clock is held low |
 | rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done four cycles after the last decision |
-| en low | bias and vcm off, supply current 0.007 uA at tt and 0.031 uA at ff_hot (CI run on commit 5232e63); code and done are kept and the clock gate closes |
+| en low | bias and vcm off, supply current 0.014 uA at tt and 0.040 uA at ff_hot (CI run on commit 5020e22); code and done are kept and the clock gate closes |
 | en low during calibration | calibration stops on the third clock edge after en falls, where the comparator and divider turn off, and restarts from the settle when en returns. The last decision is dropped, and done stays low, unless en was still high on the next clock edge |
-| en returning after done | the code is held, and out returns within 10 mV of its level in 1.12 ms at most (CI run on commit 5232e63) |
+| en returning after done | the code is held, and out returns within 10 mV of its level in 1.28 ms at most (CI run on commit 5020e22) |
 | after done | code held, clock gated, comparator, divider and replica off, C_r discharged |
 
 ## Noise
@@ -129,7 +132,7 @@ The area of the whole IP is estimated from its netlists by scripts/area.py (run 
 | bril_ccii_core, within bril_filter | 34,627 |
 | whole IP | 219,083 |
 
-The drawn core packs at 1.59 times its device footprints, which gives about 0.35 mm2 for the whole IP, not counting the controller. The controller adds 184 standard cells, 2,752 um2 in a core of 8,361 um2 (flow bench in the CI run of 2026-12-24 on commit 5232e63). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
+The drawn core packs at 1.59 times its device footprints, which gives about 0.35 mm2 for the whole IP, not counting the controller. The controller adds 181 standard cells, 2,727 um2 in a core of 7,887 um2 (flow bench in the CI run of 2026-12-25 on commit 5020e22). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
 
 ## Integration
 
@@ -165,11 +168,11 @@ bril_ctrl (rtl/bril_ctrl.sv) is a 5-bit successive-approximation controller with
 
 | Figure | Value |
 |---|---|
-| standard cells, of which registers | 184, 25 |
-| cell area, core area | 2,752 um2, 8,361 um2 |
-| worst setup slack, slow and fast | 399.62 ns, 399.85 ns |
-| worst hold slack, slow and fast | 0.274 ns, 0.116 ns |
+| standard cells, of which registers | 181, 26 |
+| cell area, core area | 2,727 um2, 7,887 um2 |
+| worst setup slack, slow and fast | 499.21 ns, 499.65 ns |
+| worst hold slack, slow and fast | 0.283 ns, 0.118 ns |
 | routing and KLayout DRC violations (density rules left to the chip) | 0 |
 | routed netlist in the controller's bench and reset test | 0 failures, 0 unknown outputs |
 
-The figures come from the flow bench in the CI run of 2026-12-24 on commit 5232e63. The inputs are asynchronous, so the constraints give each half a period, and the worst hold lies between the two stages of the enable synchronizer at the fast corner.
+The figures come from the flow bench in the CI run of 2026-12-25 on commit 5020e22. The inputs are asynchronous, so the constraints give each half a period, and the worst hold lies between the two stages of the enable synchronizer at the fast corner.

@@ -49,6 +49,7 @@ Failures met while designing, with their cause and fix. Figures name the bench a
 - We tried to make I_X follow ibias less closely, so that 0.8 uA and 1.2 uA both stay within the 7.5 to 12.5 nA of ccii_ix. An rppd resistor in the sources of A2's class-AB devices (about 18 mV) gave I_X of 9.86, 11.49 and 12.86 nA at 0.8, 1.0 and 1.2 uA at ff_hot, but the CCII- loop with 1.2 uA out of X fell from 59.8 to 53.1 degrees at ff_hot with 1.2 uA into ibias, because the degenerated pair weakens the coupling of gn to gp. A Widlar resistor in each X-pair reference stack (rppd, 0.5 um by 962 to 1924 um) brought the exponent of I_X against ibias down to 0.55 to 0.7, but then the ccii deck's operating point failed gmin and source stepping at ss_cold, and the transient operating point left the current transfer at -32.7 dB instead of -30.1 dB (scratch copies of the ccii bench). Neither went in.
 - The fix keeps I_X proportional to ibias and raises both terms. A2 runs at 188 nA (1.5 times), its sink resistors shrink by the same factor so that they still drop 0.1 V, and its compensation grows from 16 to 20 pF. The X-pair reference grows by 1.34 times to give I_X of 12.1, 11.9 and 12.4 nA at tt, ss_cold and ff_hot (ccii bench). In scratch copies at ff_hot, 0.8 uA gave 42.1 mV and 0.904, and 1.2 uA kept 59.9 degrees in the CCII- loop, as much as the old A2 kept there. With 1.2 uA into ibias, I_X is about 14.6 nA and misses the 12.5 nA of the ccii_ix stretch row. The final figures at both ends are in doc/crossings.md, section Bias range.
 - The larger I_X raised the mirrors' noise at tt from 6.10 to 6.72 uVrms, and the output noise from 8.56 to 8.95 uVrms (trim bench, tt, build/run/o_trim_tt_1).
+- The record at both ends of the bias range (`make bias-range`, 2026-12-25, commit 674bc3c, doc/crossings.md) met every row at every corner but the 8 uVrms stretch row. The tightest figures are the slope ratio at ff_hot with 0.8 uA (0.907 against 0.9), the CCII- loop at ff_hot with 1.2 uA (59.9 degrees) and the filter loop at ff_hot with 0.8 uA (60.2 degrees). The X excursion stays at 42.2 mV or less. The noise at tt is 8.21 uVrms with 0.8 uA and 9.07 with 1.2 uA, because I_X, and with it the mirrors' noise, follows ibias.
 
 ## Op-amp noise
 The 8 uVrms stretch row at tt (noise_typical_8uv) was missed at 8.56 uVrms, with A2 at 3.75 and A1 at 3.26 uVrms of it after the power-up repair (trim bench, tt, build/run/s1_tt). Each attempt below gives the noise split of the trim bench at tt unless it names another run.
@@ -69,6 +70,7 @@ The row is out of reach with the present I_X. The mirrors take 6.72 of the 8 uVr
 - With the hold the largest 1 us mean of the vdd current over the whole trim transient is 0.181, 0.094 and 0.140 mA at tt, ss_cold and ff_hot (trim bench, build/run/s1_*), and the largest values fall in the calibration, not the power-up. The hold and the tail reference draw 2 uA more, the supply current at tt is 67.1 uA, and out returns within 10 mV 1.44 ms after en rises instead of 1.12 ms, because A1 is held while nb charges again.
 - In the first clean-clone CI run with the hold, the held deck of one trim mismatch sample (tt, sample 10) failed its operating point in dynamic gmin, true gmin and source stepping, and ngspice fell back to a transient operating point with A2's class-AB bias vabp2 at 2.73 V instead of 1.94 V. The trim command's same-draw check caught it. The hold and its inverter are two high-gain nodes that start from a wrong guess. The held deck now sets a .nodeset with the hold released, and the same deck then converged in dynamic gmin stepping with vabp2 at 1.94195 V against 1.94191 V in the transient (copy of that sample's run folder).
 - The clean-clone CI run of 1ee5644 failed the same way on another sample (tt, sample 11): gmin and source stepping failed, and ngspice's transient operating point, which runs for 10 us, left vabp2 at 2.590 V against 1.906 V, since A2's X-pair reference charges its large diode devices on 28 nA. Fixed guesses for vabp2 and vabn2 mended that sample but broke samples 6 and 15. The held deck now also guesses the three mismatch probes (ibias, vabp2, pref) at the levels on which the transient settled. With that guess the operating points of all 23 held decks of that run (three corners, 20 samples) converged without the fallback, every probe within 0.03 mV of its transient level (copies of the run folders, operating point only). A guess is only a starting point, so the same-draw check still compares the held circuit's own solution.
+- The power-up at the 16 crossings, and the stability and power-up benches with A1's nulling resistors at 0.75 and 1.25 times 25 kOhm, ran again on the design with the bias-range repair (`make powerup-records`, 2026-12-25, commit 674bc3c, doc/crossings.md). The largest 1 us mean of the vdd current is 0.111 to 0.233 mA over the crossings, the highest at ff, wcs, 3.6 V, 70 C, and no node turns more than 29 times after 10 us, so none oscillates. With 18.75 kOhm the filter loop keeps 56.3 degrees at ff_hot, and with 31.25 kOhm 69.4, so the nulling resistor no longer sits in a narrow window.
 
 ## Calibration chain
 - The first comparator (mirror-loaded first stage into a common-source second stage) did not resolve +3 mV within 2 us, because its high-impedance node carried the large second-stage gate and slewed 1.2 V on tens of nA. It now uses diode loads and a push-pull mirror output, so only the small output node is high impedance.
