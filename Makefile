@@ -59,8 +59,10 @@ build/layout/bril_%.gds: layout/%.py
 rules: $(DRAWN_GDS)
 	for gds in $(DRAWN_GDS); do $(PYTHON) scripts/check_rules.py $$gds || exit 1; done
 
-layout-png: $(CORE_GDS)
-	$(PYTHON) scripts/layout_png.py $(CORE_GDS) doc/ccii_core_layout.png
+# Plots of the core and the two op-amps for the datasheet
+PLOTTED := ccii_core opamp_ccii opamp
+layout-png: $(PLOTTED:%=build/layout/bril_%.gds)
+	for name in $(PLOTTED); do $(PYTHON) scripts/layout_png.py build/layout/bril_$$name.gds doc/$${name}_layout.png || exit 1; done
 
 # MEASUREMENT SCRIPTS
 unit:
