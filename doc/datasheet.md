@@ -108,7 +108,7 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 
 ![Noise spectrum](noise_spectrum.png)
 
-Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). The plain filter's total, 13.6 uVrms, lies just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. At tt the noise splits into the output mirrors 6.10, A2 3.75, A1 3.18, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.71 uVrms (trim bench, CI run of 2026-12-24 on commit 5232e63). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
+Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). In that run the plain filter's total, 13.6 uVrms, lay just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. In the CI run of 2026-12-25 on commit 5020e22, after the review repairs, the totals at tt are 13.3 and 8.6 uVrms, 3.8 dB apart, and BRIL's noise splits into the output mirrors 6.72, A2 3.62, A1 2.50, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 0.99 uVrms (trim bench). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
 
 ## Frequency response
 
@@ -145,7 +145,7 @@ The drawn core packs at 1.59 times its device footprints, which gives about 0.35
 
 ## Model
 
-model/bril_model.sv is a real-number model of BRIL in SystemVerilog that Icarus Verilog runs. It holds the first-order filter with tau linear in the code, the replica with its tau per code, the comparator's threshold, offset and delay, the slew limit of the class-AB path, a static output nonlinearity, and white and 1/f output noise from seeded generators, and it instantiates the real rtl/bril_ctrl.sv. The model bench (`signoff sim signoff/bril.toml model --corner CORNER`) fits every parameter to transistor simulations of the blocks at that corner and writes them to model_params.txt in its run folder. At tt, ss_cold and ff_hot the model calibrated to the same code as the transistors, with cutoffs 0.042%, 0.004% and 0.105% apart, noise within 2.4% and the step slope within 0.9% (model bench in the CI run of 2026-12-24 on commit 5232e63).
+model/bril_model.sv is a real-number model of BRIL in SystemVerilog that Icarus Verilog runs. It holds the first-order filter with tau linear in the code, the replica with its tau per code, the comparator's threshold, offset and delay, the slew limit of the class-AB path, a static output nonlinearity, and white and 1/f output noise from seeded generators, and it instantiates the real rtl/bril_ctrl.sv. The model bench (`signoff sim signoff/bril.toml model --corner CORNER`) fits every parameter to transistor simulations of the blocks at that corner and writes them to model_params.txt in its run folder. At tt, ss_cold and ff_hot the model calibrated to the same code as the transistors, with cutoffs 0.020%, 0.003% and 0.056% apart, noise within 2.4% and the step slope within 2.4% (model bench in the CI run of 2026-12-25 on commit 5020e22).
 
 To use it in a chip's top level:
 
