@@ -81,28 +81,60 @@ def device_area(cells, name, memo=None):
     return total
 
 
+def instances(cells, name, target):
+    """How many times target is placed within name, at any depth."""
+    if name == target:
+        return 1
+    return sum(instances(cells, kind, target) for kind, _ in cells.get(name, []) if kind in cells)
+
+
+def drawn_areas(pairs):
+    """{cell: um2} from NAME=UM2 words."""
+    areas = {}
+    for pair in pairs:
+        name, _, value = pair.partition("=")
+        try:
+            areas[name.lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"'{pair}' is not NAME=UM2") from None
+    return areas
+
+
+def estimate(cells, drawn, top="bril"):
+    """Drawn area of the drawn leaves plus the rest's footprints scaled by the drawn leaves' packing."""
+    whole = device_area(cells, top)
+    counts = {name: instances(cells, top, name) for name in drawn}
+    missing = [name for name, count in counts.items() if not count]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} is not placed in {top}")
+    footprints = sum(counts[name] * device_area(cells, name) for name in drawn)
+    areas = sum(counts[name] * drawn[name] for name in drawn)
+    packing = areas / footprints
+    return areas + packing * (whole - footprints), packing, whole
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--core-drawn-um2", type=float, required=True, help="drawn area of bril_ccii_core")
+    parser.add_argument("--drawn", action="append", required=True, metavar="CELL=UM2", help="drawn area of a leaf, once for each drawn leaf")
     parser.add_argument("netlists", nargs="+")
     options = parser.parse_args()
     try:
         cells = parse(options.netlists)
-        blocks = ["bril_filter", "bril_cal", "bril_vcm", "bril_ccii_core"]
+        drawn = drawn_areas(options.drawn)
+        blocks = ["bril_filter", "bril_cal", "bril_vcm"] + list(drawn)
         areas = {block: device_area(cells, block) for block in blocks}
-        whole = device_area(cells, "bril")
+        total, packing, whole = estimate(cells, drawn)
     except (ValueError, KeyError, OSError) as error:
         print(f"area: {error}", file=sys.stderr)
         return 1
-    packing = options.core_drawn_um2 / areas["bril_ccii_core"]
-    print("| Block | Device footprints (um2) |")
-    print("|---|---|")
+    print("| Block | Device footprints (um2) | Drawn (um2) |")
+    print("|---|---|---|")
     for block in blocks:
-        print(f"| {block} | {areas[block]:,.0f} |")
-    print(f"| bril (whole IP) | {whole:,.0f} |")
+        print(f"| {block} | {areas[block]:,.0f} | {f'{drawn[block]:,.0f}' if block in drawn else ''} |")
+    print(f"| bril (whole IP) | {whole:,.0f} | |")
     print()
-    print(f"core_packing = {packing:.2f}")
-    print(f"ip_estimate_um2 = {whole * packing:.0f}")
+    print(f"drawn_packing = {packing:.2f}")
+    print(f"ip_estimate_um2 = {total:.0f}")
     return 0
 
 

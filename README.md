@@ -95,9 +95,9 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | Command | What it does |
 |---|---|
 | `make trim` | The main job: builds the controller, then powers up, resets and calibrates the whole IP at the typical corner, powers it down and up again, and prints the code, the cutoff, the noise, the power-down figures and the rest of the trim figures (about 10 minutes) |
-| `make test` | The tests: the controller's order test in Icarus, the unit tests of the scripts, then `signoff run` on signoff/bril_ccii_core.toml (DRC, LVS and the 32:1 ratios of the drawn core) and on signoff/bril.toml (every bench, corner and mismatch sample, with the core extracted), the open items and each bench's run time. `.ci/run` installs pytest and calls it |
-| `make layout` | Draws the CCII- core into build/layout/bril_ccii_core.gds |
-| `make rules` | Measures the latch-up tie distance and the wide-metal spacing on the drawn core |
+| `make test` | The tests: the controller's order test in Icarus, the unit tests of the scripts, then `signoff run` on the three configurations of drawn blocks, signoff/bril_ccii_core.toml (DRC, LVS and the 32:1 ratios of the core), signoff/bril_opamp_ccii.toml (A2 with its Miller cell: the CCII- loop's margin and A2's offset) and signoff/bril_opamp.toml (A1 with its Miller cell and output pair: the filter loop's margin and A1's offset), and on signoff/bril.toml (every bench, corner and mismatch sample, with every drawn leaf extracted), then the open items and each bench's run time. `.ci/run` installs pytest and calls it |
+| `make layout` | Draws the six drawn leaves (the CCII- core, both op-amps, their Miller cells and A1's output pair) into build/layout/ |
+| `make rules` | Measures the latch-up tie distance and the wide-metal spacing on every drawn leaf |
 | `make crossings` | Runs trim and stability at the 16 crossings of the specification's ranges and the other benches at four of them, once, outside CI, and writes doc/crossings.md (about an hour on 8 cores) |
 | `make records` | Runs the mismatch records that are too long for CI (cutoff at ss_cold and ff_hot, noise at tt, THD at ss_cold) and writes doc/mismatch.md |
 | `make bias-range` | Runs trim, stability and step with 0.8 and 1.2 uA into ibias at every corner and writes their section of doc/crossings.md (about 20 minutes with six workers) |
@@ -112,12 +112,12 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; bril_filter, bril_cal and bril are the levels above the leaves; gen_rseg.py and gen_ccii_core.py write the two generated cells |
-| layout/ | ccii_core.py, the KLayout script that draws bril_ccii_core from the kit's PCells |
+| layout/ | the KLayout scripts that draw the leaves from the kit's PCells, one a cell (layout/NAME.py draws bril_NAME) |
 | rtl/ | bril_ctrl.sv, the SAR controller with its clock gate |
 | model/ | bril_model.sv, the real-number model around bril_ctrl |
 | flow/ | the stock OpenROAD flow's configuration, constraints and script for bril_ctrl |
 | benches/ | ngspice decks of the sign-off benches and of the measurement checks, and the model's testbench |
 | scripts/ | the trim and model commands, the rule checks of the drawn core, the crossings, mismatch and model records, the datasheet's plots and table, the area estimate, the layout plot and the bench timer |
-| signoff/ | the two sign-off configurations, the specification's locked limits and the open items |
+| signoff/ | the sign-off configurations (the whole IP and the three drawn blocks), the specification's locked limits and the open items |
 | tests/ | unit tests of the scripts, the controller's benches (tests/ctrl), their inputs (tests/cases) and the planted faults |
 | doc/ | the datasheet and its plots, design notes, the design review, and the crossings, mismatch and model records |

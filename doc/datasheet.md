@@ -120,19 +120,22 @@ Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_fil
 
 ![CCII- core layout](ccii_core_layout.png)
 
-The CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies) is drawn by layout/ccii_core.py from the kit's PCells. It is 215.8 um by 254.7 um (54,983 um2) and is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, CI run of 2026-12-24 on commit 5232e63). The other blocks are not drawn yet.
+![A2 layout](opamp_ccii_layout.png)
 
-The area of the whole IP is estimated from its netlists by scripts/area.py (run on the cells of commit 7c012e9 with the drawn core's 54,983 um2), which adds the footprint of every device (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales the sum by the ratio of the drawn core's area to its own device footprints.
+![A1 layout](opamp_layout.png)
 
-| Block | Device footprints (um2) |
-|---|---|
-| bril_filter (A1, A2, the CCII- core, Rin, Rf, C, bias) | 170,962 |
-| bril_cal (replica, comparator, level shifters, controller not included) | 17,240 |
-| bril_vcm | 30,882 |
-| bril_ccii_core, within bril_filter | 34,627 |
-| whole IP | 219,083 |
+Six leaf cells are drawn by short KLayout scripts under layout/ from the kit's PCells, and every bench simulates them from their extracted netlists: the CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies), A2 (bril_opamp_ccii) with its Miller cell, and A1 (bril_opamp) with its Miller cell and its output pair. Each is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, signoff/bril_opamp_ccii.toml and signoff/bril_opamp.toml). In both op-amps every matched unit is a diffusion of its own with the same neighbours on both sides, every row of units starts and ends in a dummy, and the input pairs are in common centroid. The Miller capacitors are cap_cmim units and the nulling and source resistors rhigh.
 
-The drawn core packs at 1.59 times its device footprints, which gives about 0.35 mm2 for the whole IP, not counting the controller. The controller adds 181 standard cells, 2,727 um2 in a core of 7,887 um2 (flow bench in the CI run of 2026-12-25 on commit 5020e22). MIM capacitors make up most of the footprint, and they pack more densely than the core's matched transistors, so this estimate errs on the large side.
+| Cell | Drawn | Area (um2) |
+|---|---|---|
+| bril_ccii_core | 215.8 x 254.7 um | 54,983 |
+| bril_opamp_ccii (A2) | 396.0 x 126.9 um | 50,262 |
+| bril_miller_ccii | 105.3 x 212.9 um | 22,414 |
+| bril_opamp (A1) | 285.7 x 165.9 um | 47,402 |
+| bril_miller | 231.4 x 182.1 um | 42,140 |
+| bril_outpair | 11.9 x 30.5 um | 362 |
+
+The rest of the IP (the resistor arrays, the 50 pF, bril_bias, bril_vcm and the calibration chain) is not drawn. scripts/area.py adds the footprint of every device of those blocks (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales it by the packing of the drawn leaves, 1.81 times their own footprints (run on the cells of this commit). That gives about 0.40 mm2 for the whole IP, not counting the controller, of which the drawn leaves take 0.22 mm2. The op-amps pack at 2.3 to 2.8 times their footprints, because every net runs in a routing channel of its own, and MIM capacitors, which make up most of the rest, pack more densely, so the estimate errs on the large side. The controller adds 181 standard cells, 2,727 um2 in a core of 7,887 um2 (flow bench in the CI run of 2026-12-25 on commit 5020e22).
 
 ## Integration
 
