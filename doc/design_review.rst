@@ -285,8 +285,8 @@ The landed design was read again as at a design review, with a clean-clone CI ru
    * - S6
      - Two input units of the core's 32:1 mirrors end their abutted chains, so their diffusion ends differ from the others'.
      - minor
-     - None needed for the core (about 0.06% on the ratio). The op-amps are not drawn yet, and their drawings will end every chain in a dummy.
-     - open until the op-amps are drawn
+     - None needed for the core (about 0.06% on the ratio). In the drawn op-amps every matched unit is a diffusion of its own with the same neighbours on both sides, and every row of units starts and ends in a dummy, so no matched unit sits at an open end. A series stack (the folding sinks, the summing mirror) is one unit, and its two ends are signal nets, where an abutted dummy would be a device that LVS keeps, so the stacks end without one, alike in every unit.
+     - layout/opamp_ccii.py and layout/opamp.py; DRC and LVS in signoff/bril_opamp_ccii.toml and signoff/bril_opamp.toml
    * - S7
      - With 0.8 uA into ibias the step rows failed at ff_hot (X excursion 53.97 mV against 50, peak slope ratio 0.892 against 0.9).
      - serious
