@@ -63,6 +63,18 @@ A2:
 
 The row is out of reach with the present I_X. The mirrors take 6.72 of the 8 uVrms, which leaves 4.3 uVrms for the rest, and the resistors and vcm alone take 3.0 of it, so A1, A2 and the other devices together would need 3.1 uVrms against 3.7 with both attempts above. The best figure is 8.21 uVrms at tt, before the bias-range repair (trim bench, build/run/a1_tt), and the noise of the final design is the CI figure in README.
 
+## Drawn op-amps
+Both op-amps are drawn by KLayout scripts from the kit's PCells, each leaf as its own cell: A2 (layout/opamp_ccii.py) with its Miller cell (layout/miller_ccii.py), and A1 (layout/opamp.py) with its Miller cell (layout/miller.py) and output pair (layout/outpair.py). Every bench of the whole IP simulates them extracted, and each op-amp has a configuration of its own with its loop's margin and its offset.
+
+- A2 (396.0 by 126.9 um) is drawn as rows of abutted 10 um devices, each row with its tap below it and Metal2 tracks over the active area. Every net runs on Metal2 to Metal3 trunks at the right edge, where the ports are labelled. The seven source resistors lie along the bottom as straight rhigh strips. Above them three NMOS rows hold the twelve folding sinks and the two bias-reference stacks on a three-by-five grid, placed point-symmetrically about its centre so that the sinks of na, the sinks of gn and their references share one centroid. The class-AB NMOS pair fills the centre site. The input pair is interdigitated in two-finger units over two rows with complementary patterns, so both sides' centroids share x and lie a fifteenth of a row pitch apart in y, since 15 units a side can't be split evenly between two rows. The summing mirror's halves are mirror images about a shared vdd strip, and the tail and bias units share one row.
+- A1 (285.7 by 165.9 um) has seven rows over a resistor block. From the top come the tail row, the summing mirror, three rows of the input pair in their own NWell on tail (ABBA, BAAB, ABBA), and two rows of sink stacks. The M3 and M4 sinks share one centroid over the two sink rows, the sink reference sits at the centre of the first row between the start-up hold's two sink copies, and the tail reference at the centre of the second. The fourteen rhigh units sit at the bottom, the s3 and s4 groups on one centroid, with the small devices of the class-AB control and the start-up hold beside them. Each terminal rises on Metal2 into a channel above its row, where every net has one Metal3 track, and Metal2 spines on the left join the channels and the taps.
+- The Miller cells are arrays of cap_cmim units, the two banks of a cell side by side and mirrored about their common plate, so that gp and gn see the same surroundings. A1's nulling resistors are straight rhigh strips of 25.09 kOhm. The extracted banks carry 0.27 to 0.28% of wiring capacitance on top of their 10.02 and 24.05 pF. A1's output pair is two devices under three full-width Metal3 plates for vdd, out and vss, since it carries milliamperes at power-up.
+- Dummies (finding S6 of the review): every matched unit is a diffusion of its own, 1.2 to 2 um from its neighbours, and every row starts and ends in a dummy of the same drawing, so no matched unit sits at an open end. A series stack is one unit whose ends are signal nets (na or gn, s3 or s4, ma or gp). A dummy abutted there would be a device with its bulk on another net, which LVS keeps, so the stacks end without one, alike in every unit. The input pairs' dummies have gate, source, drain and well on tail, and LVS drops them.
+- Each resistor is one rhigh PCell of the schematic's length, so no segment or bend changes its value, and the extracted netlists carry the schematic's l and w.
+- The op-amp configurations' loop benches (benches/opamp_ccii.sp, benches/opamp.sp) are the two halves of the stability bench. With the op-amp extracted and its Miller cell still from its schematic, A2's least margin went from 65.2 to 62.9 degrees (ff_hot, -1.2 uA out of X) and A1's from 62.94 to 62.55 degrees (ff_hot, out at mid-supply). A1's bench first ran with the schematic core, whose operating point at ss_cold failed every stepping method and fell back to a transient one with out at -0.29 V, so the deck carries a .nodeset of out, s and x at mid-supply, and the configuration now extracts the core as well.
+- The input-referred offsets over 20 fixed-seed mismatch samples at tt are, as mean plus and minus three sigma, -0.43 to 0.42 mV for A1 (sigma 0.14 mV) and -0.48 to 0.55 mV for A2 (sigma 0.17 mV), extracted (`signoff sim signoff/bril_opamp.toml opamp_offset --corner tt` and the same for opamp_ccii_offset, 2026-12-25). The schematics give -0.69 to 0.71 mV (sigma 0.23 mV) and -0.54 to 0.40 mV (sigma 0.16 mV) with the same seeds. The extracted netlist lists its devices in another order, so the same seed draws other values, and 20 samples leave each sigma uncertain by about 16%. The offset rows of both configurations hold each op-amp at 5 mV, the share of the specification's 20 mV of output offset that reaches the output doubled.
+- With every drawn leaf extracted, the trim bench at tt gave a cutoff of 98.69 Hz and 8.59 uVrms (A2 3.61, A1 2.51 uVrms), against 98.63 Hz and 8.62 uVrms with the op-amps from their schematics (`signoff sim signoff/bril.toml trim --corner tt`, 2026-12-25), and the stability bench at ff_hot 62.4 and 63.0 degrees in the filter and CCII- loops against 62.9 and 64.5.
+
 ## Power-up
 - A1's output pair carried up to 1.6 mA during power-up (largest 1 us mean of the vdd current 1.597 mA at 10.5 us, scratch copy of the trim transient at tt to 60 us, build/scratch/base_tt). The folding sinks' gates (nb, about 8 pF of long devices) charge from a single ib, so nb reached only 0.92 V of its 1.05 V at 10 us, while the tail, mirrored from ib, was already at 8 ib. The input pair then lifted gn1 to 1.83 V with gp1 at 0.98 V, both output devices conducted, and the Miller capacitors held that state for about 30 us. That current is what closed the local loop through the nulling resistors in the earlier oscillations.
 - We first mirrored the tail from a copy of a sink unit at nb (XMTR and XMTD), so that the pair can never carry more than the sinks take. The surge fell to 0.49 mA at 9.2 us (build/scratch/ptail_tt). What remained came from out following vcm up through the supply ramp: the Miller capacitors lifted gn1 with out, and the weak sinks could not pull it back.
