@@ -73,6 +73,7 @@ Both op-amps are drawn by KLayout scripts from the kit's PCells, each leaf as it
 - Each resistor is one rhigh PCell of the schematic's length, so no segment or bend changes its value, and the extracted netlists carry the schematic's l and w.
 - The op-amp configurations' loop benches (benches/opamp_ccii.sp, benches/opamp.sp) are the two halves of the stability bench. With the op-amp extracted and its Miller cell still from its schematic, A2's least margin went from 65.2 to 62.9 degrees (ff_hot, -1.2 uA out of X) and A1's from 62.94 to 62.55 degrees (ff_hot, out at mid-supply). A1's bench first ran with the schematic core, whose operating point at ss_cold failed every stepping method and fell back to a transient one with out at -0.29 V, so the deck carries a .nodeset of out, s and x at mid-supply, and the configuration now extracts the core as well.
 - The input-referred offsets over 20 fixed-seed mismatch samples at tt are, as mean plus and minus three sigma, -0.43 to 0.42 mV for A1 (sigma 0.14 mV) and -0.48 to 0.55 mV for A2 (sigma 0.17 mV), extracted (`signoff sim signoff/bril_opamp.toml opamp_offset --corner tt` and the same for opamp_ccii_offset, 2026-12-25). The schematics give -0.69 to 0.71 mV (sigma 0.23 mV) and -0.54 to 0.40 mV (sigma 0.16 mV) with the same seeds. The extracted netlist lists its devices in another order, so the same seed draws other values, and 20 samples leave each sigma uncertain by about 16%. The offset rows of both configurations hold each op-amp at 5 mV, the share of the specification's 20 mV of output offset that reaches the output doubled.
+- The planted fault ccii_compensation tied the Miller banks' common plate to X in the schematic only. With the Miller cell simulated from its layout that patch would no longer change what is simulated, so it now makes the same slip in the schematic and in the layout script, LVS still matches, and it moved to A2's configuration, where the short loop bench catches it. In a patched copy pm_ccii fell to -50.75, 26.61 and 7.21 degrees at ff_hot (0, +1.2 and -1.2 uA), and the whole configuration ended in SIGNOFF PASS with both of its faults caught (`signoff run signoff/bril_opamp_ccii.toml`, 2026-12-25). The stability bench of the whole IP no longer reruns for it, which saves about 15 core-minutes of CI.
 - With every drawn leaf extracted, the trim bench at tt gave a cutoff of 98.69 Hz and 8.59 uVrms (A2 3.61, A1 2.51 uVrms), against 98.63 Hz and 8.62 uVrms with the op-amps from their schematics (`signoff sim signoff/bril.toml trim --corner tt`, 2026-12-25), and the stability bench at ff_hot 62.4 and 63.0 degrees in the filter and CCII- loops against 62.9 and 64.5.
 
 ## Power-up
