@@ -75,17 +75,19 @@ trim: rtl
 
 # SIGN-OFF
 # Every bench at every corner and sample of every configuration, then the open
-# items and each bench's run time. The configurations write to folders of their
-# own, so the drawn blocks' runs go alongside the whole IP's, and each log is
-# printed once all have ended.
+# items and each bench's run time. The drawn blocks' configurations run one after
+# another on one core beside the whole IP's on the others, so that no run waits
+# for a core and each bench's run time is its own. Each log is printed once all
+# have ended.
 BLOCK_CONFIGS := bril_ccii_core bril_opamp_ccii bril_opamp
+WHOLE_JOBS := $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores - 1 : 1 )))
 signoff: rtl layout rules
 	mkdir -p build
-	jobs=""; for config in $(BLOCK_CONFIGS); do \
-	  signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 & jobs="$$jobs $$!"; \
-	done; \
-	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
-	for job in $$jobs; do wait $$job || status=1; done; \
+	( status=0; for config in $(BLOCK_CONFIGS); do \
+	    signoff run signoff/$$config.toml -j 1 > build/signoff_$$config.log 2>&1 || status=1; \
+	  done; exit $$status ) & blocks=$$!; \
+	signoff run $(CONFIG) -j $(WHOLE_JOBS) > build/signoff.log 2>&1; status=$$?; \
+	wait $$blocks || status=1; \
 	for config in $(BLOCK_CONFIGS); do cat build/signoff_$$config.log; done; \
 	cat build/signoff.log; \
 	exit $$status

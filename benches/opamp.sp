@@ -1,8 +1,8 @@
 A1 loop gain of the filter with the drawn op-amp, Tian probe, at three output levels
 
 * bril_filter opened at A1's inverting input as in the stability bench, with
-* out at vdd/2 and at vdd/2 +- 1.2 V. The other blocks are schematic. Code 0
-* puts the lowest resistance on X and on out.
+* out at vdd/2 and at vdd/2 +- 1.2 V. The core is extracted as well, and the
+* other blocks are schematic. Code 0 puts the lowest resistance on X and on out.
 
 .param code=0
 .include benches/supply.inc
