@@ -52,8 +52,9 @@ def read_values(path):
 
 def table(values, run):
     lines = [f"Figures of {run}. Min and max are taken over the corners, the operating points and, where the row has "
-             "them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with "
-             "the drawn CCII- core extracted, and the model rows compare the real-number model with those.",
+             "them, the mismatch samples. Typ is the worst figure at tt. The drawn leaves (the CCII- core and both op-amps "
+             "with their Miller cells and A1's output pair) are simulated from their extracted netlists and the other "
+             "blocks from their schematics, and the model rows compare the real-number model with those.",
              "",
              "| Characteristic | Limit | Min | Typ | Max | Unit |",
              "|---|---|---|---|---|---|"]

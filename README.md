@@ -36,44 +36,48 @@ H(s) = -1 / (1 + s 32 R C), so fc = 100 Hz at R = 995 kOhm. The datasheet, [doc/
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 on commit 5020e22 (`.ci/run` on a clean clone, which runs `make test`), unless a row names another run. Every bench simulates the drawn CCII- core from its extracted netlist and every other block from its schematic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). The margin is the distance of the worst figure from its limit.
+The figures come from the CI run of 2026-12-25 on commit df0c23d (`.ci/run` on a clean clone, which runs `make test`), unless a row names another run. Every bench simulates the six drawn leaves (the CCII- core, A2 and A1, their Miller cells and A1's output pair) from their extracted netlists, and every other block from its schematic. Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, resistors and capacitors wcs) and ff_hot (3.6 V, 70 C, bcs). The margin is the distance of the worst figure from its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin |
 |---|---|---|---|---|---|
 | Function after power-up, reset and calibration | works | works | works | works | |
-| Cutoff after trim | 94 to 106 Hz | 98.63 Hz | 99.24 Hz | 100.55 Hz | 4.6 Hz |
-| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.30 to 101.79 Hz | | | 4.2 Hz |
-| Cutoff after trim within 3% (stretch) | 97 to 103 Hz | 98.63 Hz | 99.24 Hz | 100.55 Hz | met at the corners and by the 20 samples at tt; missed at 4 of 16 crossings and by samples at ff_hot in the records of an earlier design |
+| Cutoff after trim | 94 to 106 Hz | 98.69 Hz | 99.30 Hz | 100.62 Hz | 4.7 Hz |
+| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 97.52 to 102.76 Hz | | | 3.2 Hz |
+| Cutoff after trim within 3% (stretch) | 97 to 103 Hz | 98.69 Hz | 99.30 Hz | 100.62 Hz | met at the corners and by the 20 samples at tt; missed at 4 of 16 crossings and by samples at ff_hot in the records of an earlier design |
 | Trim code | | 14 | 4 | 26 | |
 | Calibration cycles | at most 200 | 83 | 83 | 83 | 117 |
 | Transitions after done (code, gated clock, comparator) | 0 | 0 | 0 | 0 | |
-| Output noise, 0.5 Hz to 10 kHz | 10 uVrms at tt, 13 at every corner | 8.62 uVrms | 7.85 uVrms | 9.65 uVrms | 1.38 uVrms at tt |
-| Output noise at tt (stretch) | 8 uVrms | 8.62 uVrms | | | missed by 0.62 uVrms |
-| Noise of the plain active-RC filter, same bench | | 13.32 uVrms | 12.13 uVrms | 15.00 uVrms | |
-| Noise advantage over the plain filter | at least 2.2 dB at tt | 3.78 dB | 3.78 dB | 3.83 dB | 1.58 dB |
-| THD at 1.0 Vpp, 20 Hz, code 0 | at most -50 dB | -65.2 dB | -60.9 dB | -66.8 dB | 10.9 dB |
-| HD2, HD3 of the same | | -68.2, -77.7 dB | -62.0, -80.6 dB | -71.5, -74.1 dB | |
-| Untrimmed output offset, mean +- 3 sigma of 30 samples | -20 to 20 mV | -2.83 to 0.51 mV | | | 17.2 mV |
-| Phase margin, filter loop (out = vdd/2, vdd/2 +- 1 V) | at least 55 deg | 78.7 deg | 93.5 deg | 62.9 deg | 7.9 deg |
-| Phase margin, CCII- loop (0 and +-1.2 uA into X) | at least 55 deg | 67.7 deg | 71.1 deg | 64.5 deg | 9.5 deg |
-| X excursion on 1 V steps both ways with 100 us edges | at most 50 mV | 31.3 mV | 30.6 mV | 34.6 mV | 15.4 mV |
-| Peak output slope on those steps, times tau, over 1 V | at least 0.9 | 0.935 | 0.938 | 0.921 | 0.021 |
+| Output noise, 0.5 Hz to 10 kHz | 10 uVrms at tt, 13 at every corner | 8.59 uVrms | 7.82 uVrms | 9.62 uVrms | 1.41 uVrms at tt |
+| Output noise at tt (stretch) | 8 uVrms | 8.59 uVrms | | | missed by 0.59 uVrms |
+| Noise of the plain active-RC filter, same bench | | 13.32 uVrms | 12.14 uVrms | 15.01 uVrms | |
+| Noise advantage over the plain filter | at least 2.2 dB at tt | 3.81 dB | 3.81 dB | 3.86 dB | 1.61 dB |
+| THD at 1.0 Vpp, 20 Hz, code 0 | at most -50 dB | -65.2 dB | -60.9 dB | -66.7 dB | 10.9 dB |
+| HD2, HD3 of the same | | -68.2, -77.5 dB | -62.0, -80.4 dB | -71.4, -74.0 dB | |
+| Untrimmed output offset, mean +- 3 sigma of 30 samples | -20 to 20 mV | -2.16 to 0.42 mV | | | 17.8 mV |
+| Phase margin, filter loop (out = vdd/2, vdd/2 +- 1 V) | at least 55 deg | 78.1 deg | 92.8 deg | 62.4 deg | 7.4 deg |
+| Phase margin, CCII- loop (0 and +-1.2 uA into X) | at least 55 deg | 66.1 deg | 69.5 deg | 63.0 deg | 8.0 deg |
+| X excursion on 1 V steps both ways with 100 us edges | at most 50 mV | 30.6 mV | 30.2 mV | 35.0 mV | 15.0 mV |
+| Peak output slope on those steps, times tau, over 1 V | at least 0.9 | 0.937 | 0.940 | 0.922 | 0.022 |
 | Supply current after calibration | at most 160 uA at tt | 68.0 uA | 60.3 uA | 76.9 uA | 92 uA |
-| Largest 1 us mean of the vdd current, power-up to en's return (project's own) | at most 0.5 mA | 0.179 mA | 0.100 mA | 0.155 mA | 0.32 mA |
-| Supply current with en low (project's own) | at most 1 uA | 0.014 uA | 0.012 uA | 0.040 uA | 0.96 uA |
+| Largest 1 us mean of the vdd current, power-up to en's return (project's own) | at most 0.5 mA | 0.184 mA | 0.103 mA | 0.158 mA | 0.32 mA |
+| Supply current with en low (project's own) | at most 1 uA | 0.015 uA | 0.014 uA | 0.041 uA | 0.96 uA |
 | Code change through power-down (project's own) | 0 | 0 | 0 | 0 | |
-| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.20 ms | 1.06 ms | 1.28 ms | 6.7 ms |
-| Model cutoff against the transistors | at most 3% | 0.020% | 0.003% | 0.056% | 2.94% |
+| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.25 ms | 1.08 ms | 1.29 ms | 6.7 ms |
+| Model cutoff against the transistors | at most 3% | 0.021% | 0.002% | 0.058% | 2.94% |
 | Model noise against .noise, 1 Hz to 10 kHz (project's own) | at most 10% | 2.3% | 2.3% | 2.3% | 7.7% |
-| Model step slope against the transistors (project's own) | at most 5% | 2.09% | 2.34% | 0.71% | 2.7% |
+| Model step slope against the transistors (project's own) | at most 5% | 2.30% | 2.60% | 0.94% | 2.4% |
 | Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | |
 | Routed controller: worst slack, slow and fast Liberty with 5% derate | at least 0 ns | 0.283 ns slow, 0.118 ns fast | | | 0.118 ns |
 | Routed controller: routing and DRC violations | 0 | 0 | | | |
 | Routed controller netlist in the bench and the reset test (project's own) | 0, 0 | 0, 0 | | | |
+| A2 drawn: CCII- loop margin in its own configuration (project's own) | at least 55 deg | | | 63.0 deg (worst) | 8.0 deg |
+| A2 drawn: input-referred offset, mean +- 3 sigma of 20 samples (project's own) | -5 to 5 mV | -0.48 to 0.55 mV | | | 4.4 mV |
+| A1 drawn: filter loop margin in its own configuration, out at vdd/2 +- 1.2 V (project's own) | at least 55 deg | | | 62.4 deg (worst) | 7.4 deg |
+| A1 drawn: input-referred offset, mean +- 3 sigma of 20 samples (project's own) | -5 to 5 mV | -0.43 to 0.42 mV | | | 4.6 mV |
 
-The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). The noise at tt splits into the 32:1 output mirrors 6.72, A2 3.62, A1 2.50, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 0.99 uVrms (trim bench, tt). The 8 uVrms stretch row stays missed: three recorded attempts and the reason that it is out of reach with the present I_X are in the design notes (Op-amp noise), and the best figure there is 8.21 uVrms at tt, before the bias-range repair raised I_X.
+The phase margins and the step figures are the worst of their operating points, and the stability and step benches hold the worst code for their rows (code 0, and the lowest code with a cutoff of 106 Hz or less). The noise at tt splits into the 32:1 output mirrors 6.68, A2 3.61, A1 2.51, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.01 uVrms (trim bench, tt). The 8 uVrms stretch row stays missed: three recorded attempts and the reason that it is out of reach with the present I_X are in the design notes (Op-amp noise), and the best figure there is 8.21 uVrms at tt, before the bias-range repair raised I_X. The change of every row at tt between the op-amps' schematics and their layouts is in the design notes (Drawn op-amps).
 
-The CCII- block bench gives I_X of 12.11, 11.89 and 12.37 nA, 32:1 ratios of 31.92 to 32.02, a P/N gain mismatch e of -0.06 to +0.17% and a mirror pole of 3.27, 3.68 and 2.72 kHz (tt, ss_cold, ff_hot). The drawn core is 215.8 um by 254.7 um (54,983 um2, doc/ccii_core_layout.png) and passes DRC, LVS and its ratio row in signoff/bril_ccii_core.toml.
+The CCII- block bench gives I_X of 11.96, 11.72 and 12.23 nA, 32:1 ratios of 31.92 to 32.02, a P/N gain mismatch e of -0.06 to +0.17% and a mirror pole of 3.23, 3.63 and 2.69 kHz (tt, ss_cold, ff_hot). The drawn leaves pass DRC and LVS in their configurations: signoff/bril_ccii_core.toml (the core and its ratio rows), signoff/bril_opamp_ccii.toml (A2 with its Miller cell) and signoff/bril_opamp.toml (A1 with its Miller cell and output pair). Their sizes and the area estimate are in the datasheet (Layout and area), and their plots in doc/ccii_core_layout.png, doc/opamp_ccii_layout.png and doc/opamp_layout.png.
 
 Outside CI, three records were made (doc/crossings.md):
 - `make bias-range` (2026-12-25, commit 674bc3c) ran trim, stability and step with 0.8 and 1.2 uA into ibias at every corner. Every row held but the 8 uVrms stretch row. The tightest figures are the slope ratio at ff_hot with 0.8 uA (0.907), the CCII- loop at ff_hot with 1.2 uA (59.9 degrees) and the filter loop at ff_hot with 0.8 uA (60.2 degrees).
@@ -82,11 +86,11 @@ Outside CI, three records were made (doc/crossings.md):
 
 `make records` ran the mismatch records on 2026-12-24, on the design of the specification's landing (doc/mismatch.md): the cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples, the noise at tt 8.31 to 8.72 uVrms over 10 samples, and THD at ss_cold -64.9 to -60.4 dB over 5 samples. It has not been run again since the review repairs.
 
-CI took 29 minutes on 8 cores, and its bench run times add up to 168 core-minutes (CI run of 2026-12-25 on commit 5020e22). The longest items are the 23 trim runs (70 core-minutes, up to 11 minutes a corner, because the corner transient goes on into the power-down), the stability bench with its planted fault and the model bench with its planted fault. The two configurations run side by side.
+CI took 27 minutes on 8 cores, and its bench run times add up to 194 core-minutes (CI run of 2026-12-25 on commit df0c23d). The longest items are the 23 trim runs (69 core-minutes, up to 13 minutes a corner, because the corner transient goes on into the power-down), the stability, step and offset benches and the model bench with its planted fault. The three block configurations run one after another on one core beside the whole IP's on the other seven.
 
 Known limits: the corner spread of the mirror-pole shift is not narrowed. With 1.2 uA into ibias, I_X is about 14.6 nA and misses the 12.5 nA of the ccii_ix stretch row. With en low and the clock stopped before the controller parks, the comparator and divider stay on until the clock returns, so the datasheet asks for three clock cycles after en falls during calibration. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
 
-signoff/pending, which CI prints, lists the figures not yet met: the 8 uVrms stretch row, and the cutoff within 3% at some crossings and samples of the earlier records. Neither gates a configuration, since both are stretch rows. Every row and part of the specification is built, the three planted faults of signoff/bril.toml and the layout fault of signoff/bril_ccii_core.toml are caught, and both configurations end in SIGNOFF PASS (CI run of 2026-12-25 on commit 5020e22).
+signoff/pending, which CI prints, lists the figures not yet met: the 8 uVrms stretch row, and the cutoff within 3% at some crossings and samples of the earlier records. Neither gates a configuration, since both are stretch rows. Every row and part of the specification is built, and every planted fault is caught: the replica and controller faults of signoff/bril.toml, the core's layout fault, and A2's layout fault and compensation fault in signoff/bril_opamp_ccii.toml. All four configurations end in SIGNOFF PASS (CI run of 2026-12-25 on commit df0c23d).
 
 ## Using it
 

@@ -43,33 +43,33 @@ The transfer function is H(s) = -1 / (1 + s 32 R C) with R the resistance of fou
 Conditions: vdd 3.0 to 3.6 V, vddd 1.08 to 1.32 V, 0 to 70 C, ibias 1 uA (the rows are also recorded at 0.8 and 1.2 uA, see below), source 10 kOhm, load 20 pF in parallel with 1 MOhm. The corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, resistors and capacitors at their worst-case sheet values) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives). Every figure is a simulation.
 
 <!-- electrical characteristics: written by scripts/datasheet_table.py -->
-Figures of the CI run of 2026-12-25 on commit 5020e22 (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. Blocks are simulated from their schematics with the drawn CCII- core extracted, and the model rows compare the real-number model with those.
+Figures of the CI run of 2026-12-25 on commit df0c23d (.ci/run on a clean clone). Min and max are taken over the corners, the operating points and, where the row has them, the mismatch samples. Typ is the worst figure at tt. The drawn leaves (the CCII- core and both op-amps with their Miller cells and A1's output pair) are simulated from their extracted netlists and the other blocks from their schematics, and the model rows compare the real-number model with those.
 
 | Characteristic | Limit | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Cutoff after trim | 94 to 106 Hz | 98.63 | 98.63 | 100.55 | Hz |
-| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 98.30 |  | 101.79 | Hz |
+| Cutoff after trim | 94 to 106 Hz | 98.69 | 98.69 | 100.62 | Hz |
+| Cutoff after trim, 20 mismatch samples at tt | 94 to 106 Hz | 97.52 |  | 102.76 | Hz |
 | Clock cycles from reset release to done | 200 at most | 83 | 83 | 83 |  |
 | Transitions after done | 0 | 0 | 0 | 0 |  |
-| Output noise, 0.5 Hz to 10 kHz | 10 at tt, 13 uVrms | 7.85 | 8.62 | 9.65 | uVrms |
-| Noise advantage over a plain active-RC filter, at tt | 2.2 dB at least | 3.78 | 3.78 | 3.78 | dB |
-| THD at 1.0 Vpp, 20 Hz | -50 dB at most | -66.8 | -65.2 | -60.9 | dB |
-| Output offset, mean +- 3 sigma of 30 samples at tt | +-20 mV | -2.83 |  | 0.51 | mV |
-| Phase margin, filter loop, at out = vdd/2 and vdd/2 +- 1 V | 55 deg at least | 62.9 | 78.7 | 95.1 | deg |
-| Phase margin, CCII- loop, at 0 and +-1.2 uA into X | 55 deg at least | 64.5 | 67.7 | 81.6 | deg |
-| X excursion on 1 V steps | 50 mV at most | 30.6 | 31.3 | 34.6 | mV |
-| Peak output slope times tau on 1 V steps | 0.9 at least | 0.921 | 0.935 | 0.972 |  |
+| Output noise, 0.5 Hz to 10 kHz | 10 at tt, 13 uVrms | 7.82 | 8.59 | 9.62 | uVrms |
+| Noise advantage over a plain active-RC filter, at tt | 2.2 dB at least | 3.81 | 3.81 | 3.81 | dB |
+| THD at 1.0 Vpp, 20 Hz | -50 dB at most | -66.7 | -65.2 | -60.9 | dB |
+| Output offset, mean +- 3 sigma of 30 samples at tt | +-20 mV | -2.16 |  | 0.42 | mV |
+| Phase margin, filter loop, at out = vdd/2 and vdd/2 +- 1 V | 55 deg at least | 62.4 | 78.1 | 94.4 | deg |
+| Phase margin, CCII- loop, at 0 and +-1.2 uA into X | 55 deg at least | 63.0 | 66.1 | 81.5 | deg |
+| X excursion on 1 V steps | 50 mV at most | 30.2 | 30.6 | 35.0 | mV |
+| Peak output slope times tau on 1 V steps | 0.9 at least | 0.922 | 0.937 | 0.974 |  |
 | Supply current after calibration, at tt | 160 uA at most | 68.0 | 68.0 | 68.0 | uA |
-| Largest 1 us mean of the vdd current, power-up to en's return | 0.5 mA at most | 0.100 | 0.179 | 0.179 | mA |
-| Supply current with en low | 1 uA at most | 0.012 | 0.014 | 0.040 | uA |
-| Return of out within 10 mV after en rises | 8 ms at most | 1.06 | 1.20 | 1.28 | ms |
-| X pair quiescent current | 7.5 to 12.5 nA | 11.89 | 12.11 | 12.36 | nA |
+| Largest 1 us mean of the vdd current, power-up to en's return | 0.5 mA at most | 0.103 | 0.184 | 0.184 | mA |
+| Supply current with en low | 1 uA at most | 0.014 | 0.015 | 0.041 | uA |
+| Return of out within 10 mV after en rises | 8 ms at most | 1.08 | 1.25 | 1.29 | ms |
+| X pair quiescent current | 7.5 to 12.5 nA | 11.72 | 11.96 | 12.23 | nA |
 | 32:1 ratio, N path, at 100 nA | 31.68 to 32.32 | 31.92 | 31.99 | 32.02 |  |
-| 32:1 ratio, P path, at 100 nA | 31.68 to 32.32 | 31.98 | 31.99 | 32.00 |  |
-| Mirror pole | 2 kHz at least | 2.72 | 3.27 | 3.68 | kHz |
-| Model cutoff against the transistors | 3% at most | 0.003 | 0.020 | 0.056 | % |
+| 32:1 ratio, P path, at 100 nA | 31.68 to 32.32 | 31.97 | 31.99 | 32.00 |  |
+| Mirror pole | 2 kHz at least | 2.69 | 3.23 | 3.63 | kHz |
+| Model cutoff against the transistors | 3% at most | 0.002 | 0.021 | 0.058 | % |
 | Model noise against .noise | 10% at most | 2.3 | 2.3 | 2.3 | % |
-| Model step slope against the transistors | 5% at most | 0.71 | 2.09 | 2.34 | % |
+| Model step slope against the transistors | 5% at most | 0.94 | 2.30 | 2.60 | % |
 <!-- end of electrical characteristics -->
 
 With 0.8 and 1.2 uA into ibias every row holds at every corner but the 8 uVrms stretch row (`make bias-range`, 2026-12-25, doc/crossings.md). The tightest figures there are a slope ratio of 0.907 at ff_hot with 0.8 uA and 59.9 degrees in the CCII- loop at ff_hot with 1.2 uA, and the noise at tt is 8.21 uVrms with 0.8 uA and 9.07 with 1.2 uA. At the 16 crossings of ss and ff transistors, wcs and bcs passives, 3.0 and 3.6 V and 0 and 70 C, the largest 1 us mean of the vdd current during power-up is 0.111 to 0.233 mA (`make powerup-records`, 2026-12-25).
@@ -99,16 +99,16 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 | power-up | supplies ramp with rst_n low; the analog part starts from the bias; code is 14 and done is low. A1's output pair is held off until its folding sinks carry half their current, 13 us after the supplies start at tt, so the largest 1 us mean of the vdd current stays at 0.233 mA or less at the 16 crossings (`make powerup-records`, 2026-12-25, doc/crossings.md) |
 | rst_n low | code goes to 14 and done to 0; the gated clock is held low |
 | rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done four cycles after the last decision |
-| en low | bias and vcm off, supply current 0.014 uA at tt and 0.040 uA at ff_hot (CI run on commit 5020e22); code and done are kept and the clock gate closes |
+| en low | bias and vcm off, supply current 0.015 uA at tt and 0.041 uA at ff_hot (CI run of 2026-12-25 on commit df0c23d); code and done are kept and the clock gate closes |
 | en low during calibration | calibration stops on the third clock edge after en falls, where the comparator and divider turn off, and restarts from the settle when en returns. The last decision is dropped, and done stays low, unless en was still high on the next clock edge |
-| en returning after done | the code is held, and out returns within 10 mV of its level in 1.28 ms at most (CI run on commit 5020e22) |
+| en returning after done | the code is held, and out returns within 10 mV of its level in 1.29 ms at most (CI run of 2026-12-25 on commit df0c23d) |
 | after done | code held, clock gated, comparator, divider and replica off, C_r discharged |
 
 ## Noise
 
 ![Noise spectrum](noise_spectrum.png)
 
-Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). In that run the plain filter's total, 13.6 uVrms, lay just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. In the CI run of 2026-12-25 on commit 5020e22, after the review repairs, the totals at tt are 13.3 and 8.6 uVrms, 3.8 dB apart, and BRIL's noise splits into the output mirrors 6.72, A2 3.62, A1 2.50, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 0.99 uVrms (trim bench). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
+Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). In that run the plain filter's total, 13.6 uVrms, lay just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. In the CI run of 2026-12-25 on commit df0c23d, after the review repairs and with the op-amps drawn, the totals at tt are 13.3 and 8.6 uVrms, 3.8 dB apart, and BRIL's noise splits into the output mirrors 6.68, A2 3.61, A1 2.51, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.01 uVrms (trim bench). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
 
 ## Frequency response
 
@@ -124,7 +124,7 @@ Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_fil
 
 ![A1 layout](opamp_layout.png)
 
-Six leaf cells are drawn by short KLayout scripts under layout/ from the kit's PCells, and every bench simulates them from their extracted netlists: the CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies), A2 (bril_opamp_ccii) with its Miller cell, and A1 (bril_opamp) with its Miller cell and its output pair. Each is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, signoff/bril_opamp_ccii.toml and signoff/bril_opamp.toml). In both op-amps every matched unit is a diffusion of its own with the same neighbours on both sides, every row of units starts and ends in a dummy, and the input pairs are in common centroid. The Miller capacitors are cap_cmim units and the nulling and source resistors rhigh.
+Six leaf cells are drawn by short KLayout scripts under layout/ from the kit's PCells, and every bench simulates them from their extracted netlists: the CCII- core (the X pair, the 32:1 output mirrors in common centroid, and their copies), A2 (bril_opamp_ccii) with its Miller cell, and A1 (bril_opamp) with its Miller cell and its output pair. Each is clean in the kit's DRC and matches its schematic in LVS (signoff/bril_ccii_core.toml, signoff/bril_opamp_ccii.toml and signoff/bril_opamp.toml, CI run of 2026-12-25 on commit df0c23d). In both op-amps every matched unit is a diffusion of its own with the same neighbours on both sides, every row of units starts and ends in a dummy, and the input pairs are in common centroid. The Miller capacitors are cap_cmim units and the nulling and source resistors rhigh.
 
 | Cell | Drawn | Area (um2) |
 |---|---|---|
@@ -135,7 +135,7 @@ Six leaf cells are drawn by short KLayout scripts under layout/ from the kit's P
 | bril_miller | 231.4 x 182.1 um | 42,140 |
 | bril_outpair | 11.9 x 30.5 um | 362 |
 
-The rest of the IP (the resistor arrays, the 50 pF, bril_bias, bril_vcm and the calibration chain) is not drawn. scripts/area.py adds the footprint of every device of those blocks (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales it by the packing of the drawn leaves, 1.81 times their own footprints (run on the cells of this commit). That gives about 0.40 mm2 for the whole IP, not counting the controller, of which the drawn leaves take 0.22 mm2. The op-amps pack at 2.3 to 2.8 times their footprints, because every net runs in a routing channel of its own, and MIM capacitors, which make up most of the rest, pack more densely, so the estimate errs on the large side. The controller adds 181 standard cells, 2,727 um2 in a core of 7,887 um2 (flow bench in the CI run of 2026-12-25 on commit 5020e22).
+The rest of the IP (the resistor arrays, the 50 pF, bril_bias, bril_vcm and the calibration chain) is not drawn. scripts/area.py adds the footprint of every device of those blocks (gates with their contacted strips, MIM plates with their spacing, resistor bodies with their heads) and scales it by the packing of the drawn leaves, 1.81 times their own footprints (run on the cells of commit df0c23d). That gives about 0.40 mm2 for the whole IP, not counting the controller, of which the drawn leaves take 0.22 mm2. The op-amps pack at 2.3 to 2.8 times their footprints, because every net runs in a routing channel of its own, and MIM capacitors, which make up most of the rest, pack more densely, so the estimate errs on the large side. The controller adds 181 standard cells, 2,727 um2 in a core of 7,887 um2 (flow bench in the CI run of 2026-12-25 on commit 5020e22).
 
 ## Integration
 
@@ -148,7 +148,7 @@ The rest of the IP (the resistor arrays, the 50 pF, bril_bias, bril_vcm and the 
 
 ## Model
 
-model/bril_model.sv is a real-number model of BRIL in SystemVerilog that Icarus Verilog runs. It holds the first-order filter with tau linear in the code, the replica with its tau per code, the comparator's threshold, offset and delay, the slew limit of the class-AB path, a static output nonlinearity, and white and 1/f output noise from seeded generators, and it instantiates the real rtl/bril_ctrl.sv. The model bench (`signoff sim signoff/bril.toml model --corner CORNER`) fits every parameter to transistor simulations of the blocks at that corner and writes them to model_params.txt in its run folder. At tt, ss_cold and ff_hot the model calibrated to the same code as the transistors, with cutoffs 0.020%, 0.003% and 0.056% apart, noise within 2.4% and the step slope within 2.4% (model bench in the CI run of 2026-12-25 on commit 5020e22).
+model/bril_model.sv is a real-number model of BRIL in SystemVerilog that Icarus Verilog runs. It holds the first-order filter with tau linear in the code, the replica with its tau per code, the comparator's threshold, offset and delay, the slew limit of the class-AB path, a static output nonlinearity, and white and 1/f output noise from seeded generators, and it instantiates the real rtl/bril_ctrl.sv. The model bench (`signoff sim signoff/bril.toml model --corner CORNER`) fits every parameter to transistor simulations of the blocks at that corner and writes them to model_params.txt in its run folder. At tt, ss_cold and ff_hot the model calibrated to the same code as the transistors, with cutoffs 0.021%, 0.002% and 0.058% apart, noise within 2.4% and the step slope within 2.7% (model bench in the CI run of 2026-12-25 on commit df0c23d).
 
 To use it in a chip's top level:
 

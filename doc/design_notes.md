@@ -74,7 +74,28 @@ Both op-amps are drawn by KLayout scripts from the kit's PCells, each leaf as it
 - The op-amp configurations' loop benches (benches/opamp_ccii.sp, benches/opamp.sp) are the two halves of the stability bench. With the op-amp extracted and its Miller cell still from its schematic, A2's least margin went from 65.2 to 62.9 degrees (ff_hot, -1.2 uA out of X) and A1's from 62.94 to 62.55 degrees (ff_hot, out at mid-supply). A1's bench first ran with the schematic core, whose operating point at ss_cold failed every stepping method and fell back to a transient one with out at -0.29 V, so the deck carries a .nodeset of out, s and x at mid-supply, and the configuration now extracts the core as well.
 - The input-referred offsets over 20 fixed-seed mismatch samples at tt are, as mean plus and minus three sigma, -0.43 to 0.42 mV for A1 (sigma 0.14 mV) and -0.48 to 0.55 mV for A2 (sigma 0.17 mV), extracted (`signoff sim signoff/bril_opamp.toml opamp_offset --corner tt` and the same for opamp_ccii_offset, 2026-12-25). The schematics give -0.69 to 0.71 mV (sigma 0.23 mV) and -0.54 to 0.40 mV (sigma 0.16 mV) with the same seeds. The extracted netlist lists its devices in another order, so the same seed draws other values, and 20 samples leave each sigma uncertain by about 16%. The offset rows of both configurations hold each op-amp at 5 mV, the share of the specification's 20 mV of output offset that reaches the output doubled.
 - The planted fault ccii_compensation tied the Miller banks' common plate to X in the schematic only. With the Miller cell simulated from its layout that patch would no longer change what is simulated, so it now makes the same slip in the schematic and in the layout script, LVS still matches, and it moved to A2's configuration, where the short loop bench catches it. In a patched copy pm_ccii fell to -50.75, 26.61 and 7.21 degrees at ff_hot (0, +1.2 and -1.2 uA), and the whole configuration ended in SIGNOFF PASS with both of its faults caught (`signoff run signoff/bril_opamp_ccii.toml`, 2026-12-25). The stability bench of the whole IP no longer reruns for it, which saves about 15 core-minutes of CI.
-- With every drawn leaf extracted, the trim bench at tt gave a cutoff of 98.69 Hz and 8.59 uVrms (A2 3.61, A1 2.51 uVrms), against 98.63 Hz and 8.62 uVrms with the op-amps from their schematics (`signoff sim signoff/bril.toml trim --corner tt`, 2026-12-25), and the stability bench at ff_hot 62.4 and 63.0 degrees in the filter and CCII- loops against 62.9 and 64.5.
+- Every row of bril at tt, with the op-amps from their schematics (CI run of 2026-12-25 on commit 5020e22) and extracted (CI run of 2026-12-25 on commit df0c23d), the core extracted in both. Rows that did not move (function, codes and cycles, supply current, the controller, the flow and the measurement checks) are left out.
+
+| Row | Op-amps schematic | Op-amps extracted |
+|---|---|---|
+| cutoff after trim | 98.63 Hz | 98.69 Hz |
+| cutoff after trim, 20 samples | 98.30 to 101.79 Hz | 97.52 to 102.76 Hz |
+| output noise | 8.624 uVrms | 8.593 uVrms |
+| noise advantage | 3.78 dB | 3.81 dB |
+| THD | -65.22 dB | -65.19 dB |
+| untrimmed offset, mean +- 3 sigma of 30 samples | -2.83 to 0.51 mV | -2.16 to 0.42 mV |
+| filter loop margin | 78.7 to 80.0 deg | 78.1 to 79.4 deg |
+| CCII- loop margin | 67.7 to 79.8 deg | 66.1 to 79.7 deg |
+| X excursion | 31.3 mV | 30.6 mV |
+| slope ratio | 0.935 to 0.966 | 0.937 to 0.968 |
+| supply current with en low | 0.0136 uA | 0.0155 uA |
+| return after en rises | 1.20 ms | 1.25 ms |
+| power-up surge | 0.179 mA | 0.184 mA |
+| I_X | 12.11 nA | 11.96 nA |
+| mirror pole | 3.27 kHz | 3.23 kHz |
+| model cutoff, model step | 0.020%, 2.09% | 0.021%, 2.30% |
+
+- The mismatch rows moved more than the others. The extracted netlists list their devices in another order, so the same seeds draw other values for every device after them, and we did not separate that from any effect of the layout.
 
 ## Power-up
 - A1's output pair carried up to 1.6 mA during power-up (largest 1 us mean of the vdd current 1.597 mA at 10.5 us, scratch copy of the trim transient at tt to 60 us, build/scratch/base_tt). The folding sinks' gates (nb, about 8 pF of long devices) charge from a single ib, so nb reached only 0.92 V of its 1.05 V at 10 us, while the tail, mirrored from ib, was already at 8 ib. The input pair then lifted gn1 to 1.83 V with gp1 at 0.98 V, both output devices conducted, and the Miller capacitors held that state for about 30 us. That current is what closed the local loop through the nulling resistors in the earlier oscillations.
