@@ -121,7 +121,7 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | model/ | bril_model.sv, the real-number model around bril_ctrl |
 | flow/ | the stock OpenROAD flow's configuration, constraints and script for bril_ctrl |
 | benches/ | ngspice decks of the sign-off benches and of the measurement checks, and the model's testbench |
-| scripts/ | the trim and model commands, the rule checks of the drawn core, the crossings, mismatch and model records, the datasheet's plots and table, the area estimate, the layout plot and the bench timer |
+| scripts/ | the trim and model commands, the rule checks of the drawn leaves, the crossings, mismatch and model records, the datasheet's plots and table, the area estimate, the layout plot and the bench timer |
 | signoff/ | the sign-off configurations (the whole IP and the three drawn blocks), the specification's locked limits and the open items |
 | tests/ | unit tests of the scripts, the controller's benches (tests/ctrl), their inputs (tests/cases) and the planted faults |
 | doc/ | the datasheet and its plots, design notes, the design review, and the crossings, mismatch and model records |
