@@ -90,7 +90,7 @@ The trial bit is kept while C_r lies above the threshold at the decision, that i
 
 ![Calibration trace](calibration_trace.png)
 
-The trace comes from the model bench's calibration transient of bril_cal with the co-simulated controller at tt (run of 2026-12-24 in build/datasheet/model_tt, `make datasheet-plots`). C_r charges once for each bit, and the code settles at 14.
+The trace comes from the model bench's calibration transient of bril_cal with the co-simulated controller at tt (run of 2026-12-25 on commit eeb1fd5 in build/datasheet/model_tt, `make datasheet-plots`). C_r charges once for each bit, and the code settles at 14.
 
 ## Modes
 
@@ -108,13 +108,13 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 
 ![Noise spectrum](noise_spectrum.png)
 
-Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-24 in build/datasheet/trim_tt). In that run the plain filter's total, 13.6 uVrms, lay just above its sqrt(2kT/C) floor, and BRIL's, 8.6 uVrms, 4 dB below it. In the CI run of 2026-12-25 on commit df0c23d, after the review repairs and with the op-amps drawn, the totals at tt are 13.3 and 8.6 uVrms, 3.8 dB apart, and BRIL's noise splits into the output mirrors 6.68, A2 3.61, A1 2.51, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.01 uVrms (trim bench). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
+Output noise density and its integral from 0.5 Hz, for BRIL and for the plain active-RC filter of equal capacitance in the same bench (trim bench at tt, .noise with the code held, run of 2026-12-25 on commit eeb1fd5 in build/datasheet/trim_tt, with every drawn leaf extracted). The plain filter's total, 13.3 uVrms, lies just above its sqrt(2kT/C) floor of 12.9 uVrms, and BRIL's, 8.6 uVrms, 3.8 dB below the plain filter's. BRIL's noise splits into the output mirrors 6.68, A2 3.61, A1 2.51, the resistor arrays 2.27, vcm 1.98, the 10 kOhm source 0.16 and the rest 1.01 uVrms (the same figures as the CI run of 2026-12-25 on commit df0c23d). ngspice has no noise analysis of a clocked circuit, so these figures are for the calibrated filter with the code held and the clock stopped, which is how BRIL runs after done.
 
 ## Frequency response
 
 ![Frequency response](frequency_response.png)
 
-Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_filter in the model bench at tt (run of 2026-12-24 in build/datasheet/model_tt). One code moves the cutoff by 2.6% at code 0 and by 1.4% at code 31. At the 16 crossings of the specification's ranges the calibration chose codes 3 to 27 (doc/crossings.md), inside the range of 0 to 31.
+Gain at codes 0, 14 (the calibrated code at tt), 16 and 31, from .ac of bril_filter in the model bench at tt (run of 2026-12-25 on commit eeb1fd5 in build/datasheet/model_tt). One code moves the cutoff by 2.6% at code 0 and by 1.4% at code 31. At the 16 crossings of the specification's ranges the calibration chose codes 3 to 27 (doc/crossings.md), inside the range of 0 to 31.
 
 ## Layout and area
 
