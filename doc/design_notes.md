@@ -159,7 +159,7 @@ Both op-amps are drawn by KLayout scripts from the kit's PCells, each leaf as it
 - KLU ran the whole IP's calibration transient about an eighth faster at tt (6.0 against 6.8 minutes, scratch run of the trim bench's deck), with the same code. In the trim bench, however, one mismatch sample of the calibration deck stopped with 'timestep too small' at 148 ns and another ran ten times longer than with the default solver (trim bench, tt, samples 1 and 2). The transient keeps the default solver.
 - The stability and step benches reused one measure name at every operating point and code. A failed meas keeps its earlier value in ngspice, so a point whose crossing was not found could have printed the previous point's margin, had signoff not failed the run on the failed measure. Each point and code now has measures of its own, and the bias-range record ran both benches with the new names at every corner (2026-12-25).
 - The bias-range record first listed noise_typical as missed at ff_hot with 1.2 uA (10.13 uVrms), because signoff's sim prints a verdict at whatever corner it is asked for. The record now judges a row only at the corners that the row names and gives the figure elsewhere without a margin.
-- The first clean-clone CI with the drawn op-amps (commit 42993ae) was green in 26 minutes but printed 221 core-minutes of bench time. The three block configurations each ran on every core beside the whole IP's, so up to 32 runs shared 8 cores and each run's time stretched (the trim runs by a quarter). `make signoff` now runs the block configurations one after another on one core and the whole IP on the others, and the next two runs printed 194 and 170 core-minutes (commits df0c23d and c02e305). A2's offset deck also loads X with two resistors of the arrays' value instead of the arrays, which gave the same 20 offsets in a quarter of the time.
+- The first clean-clone CI with the drawn op-amps (commit 42993ae) was green in 26 minutes but printed 221 core-minutes of bench time. The three block configurations each ran on every core beside the whole IP's, so up to 32 runs shared 8 cores and each run's time stretched (the trim runs by a quarter). `make signoff` now runs the block configurations one after another on one core and the whole IP on the others, and the next two runs printed 194 and 170 core-minutes (commits df0c23d and c02e305). A2's offset deck also loads X with two resistors of the arrays' value instead of the arrays, which gave the same 20 offsets with fewer nodes to solve.
 
 ## Controller
 - The reset test found gclk unknown with the clock held high since power-up. The clock-gate latch had never been transparent, so gclk = clk & latch stayed X through reset. The latch is now transparent while rst_n is low as well, when its enable is low, which gives gclk low in reset. A latch cleared by reset was tried first, but the co-simulation holds rst_n low from time zero with no edge, and a cleared latch then gave the sequence no gated edge to reset on (controller reset test and a short co-simulation deck, which gave done at 82.5 us as before).
