@@ -52,7 +52,7 @@ flow:
 # The kit's PCells (SG13_dev) load only inside KLayout, so the layout script runs in klayout -zz.
 layout: $(DRAWN_GDS)
 
-build/layout/bril_%.gds: layout/%.py
+build/layout/bril_%.gds: layout/%.py layout/canvas.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $<
 

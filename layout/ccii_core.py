@@ -1,6 +1,10 @@
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, NWELL, TGO, Canvas, um  # noqa: E402
 
 # SITE MAP
 # One letter a site, columns c0 c1 c2, row 0 at the top. A: X pair, B: copy,
@@ -37,44 +41,10 @@ EDGE = 1.8
 BLOCK_GAP = 4.0
 STUB_Y = {0: 5.0, 1: 3.0, 2: 7.0}  # drain stub height in each column
 
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
-M1, VIA1, M2, VIA2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-NWELL, TGO = (31, 0), (44, 0)
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bril_ccii_core")
-pcells = {}
+canvas = Canvas("bril_ccii_core")
+layout, top = canvas.layout, canvas.top
+layer, rect, square, label, place = canvas.layer, canvas.rect, canvas.square, canvas.label, canvas.place
 segments = {}
-
-
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def rect(spec, x0, y0, x1, y1):
-    top.shapes(layer(spec)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(spec, x, y, size):
-    rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(spec, x, y, name):
-    top.shapes(layer(TEXT[spec])).insert(pya.DText(name, pya.DTrans(x, y)))
-
-
-def place(name, x, y, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 # ROUTING PRIMITIVES

@@ -1,6 +1,10 @@
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5, TOPVIA1, TOPMETAL1, Canvas, um  # noqa: E402
 
 # GEOMETRY (um)
 PAD = 0.39
@@ -13,44 +17,9 @@ LANDING = 3.0                # via stack from Metal1 up to TopMetal1
 OFFSET = 5.0                 # of each resistor and landing from the centre line
 RES_W, RES_L = 1.0, 17.6
 
-M1, VIA1, M2, VIA2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-VIA3, M4, VIA4, M5 = (49, 0), (50, 0), (66, 0), (67, 0)
-TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
-TEXT = {M1: (8, 25), M5: (67, 25)}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bril_miller")
-pcells = {}
-
-
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def rect(spec, x0, y0, x1, y1):
-    top.shapes(layer(spec)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(spec, x, y, size):
-    rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(spec, x, y, name):
-    top.shapes(layer(TEXT[spec])).insert(pya.DText(name, pya.DTrans(x, y)))
-
-
-def place(name, x, y, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
-    return pcells[key]
-
-
-def um(value):
-    return f"{value:g}u"
+canvas = Canvas("bril_miller")
+layout, top = canvas.layout, canvas.top
+layer, rect, square, label, place = canvas.layer, canvas.rect, canvas.square, canvas.label, canvas.place
 
 
 def via_array(spec, x, y, count, pitch, size=CUT):

@@ -1,7 +1,11 @@
 import os
+import sys
 from collections import defaultdict
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import POLY, CONT, M1, VIA1, M2, VIA2, M3, NWELL, TGO, Canvas, um  # noqa: E402
 
 # GEOMETRY (um)
 CONTACT_PITCH = 0.38         # added to L between the strips of abutted fingers
@@ -19,51 +23,18 @@ WELL_CHANNEL_MIN = 6.0       # a channel that an NWell edge crosses
 RES_PITCH = 2.4
 RES_GAP = 14.0               # between the two resistor groups, for their stubs
 
-POLY, CONT = (5, 0), (6, 0)
-M1, VIA1, M2, VIA2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-NWELL, TGO = (31, 0), (44, 0)
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
 
 PORTS = ["inp", "inn", "gp", "gn", "ib", "vabp", "vabn", "vdd", "vss"]
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bril_opamp")
-pcells = {}
-
-
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def rect(spec, x0, y0, x1, y1):
-    top.shapes(layer(spec)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(spec, x, y, size):
-    rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(spec, x, y, name):
-    top.shapes(layer(TEXT[spec])).insert(pya.DText(name, pya.DTrans(x, y)))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
-    return pcells[key]
+canvas = Canvas("bril_opamp")
+layout, top = canvas.layout, canvas.top
+layer, rect, square, label, pcell = canvas.layer, canvas.rect, canvas.square, canvas.label, canvas.pcell
 
 
 def place(name, trans, **params):
-    cell = pcell(name, **params)
+    cell = canvas.pcell(name, **params)
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 def via1(x, y):

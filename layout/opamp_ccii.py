@@ -1,7 +1,11 @@
 import itertools
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from canvas import ACTIV, POLY, CONT, M1, VIA1, M2, VIA2, M3, NWELL, TGO, Canvas, um  # noqa: E402
 
 # FLOORPLAN
 # Sink rows, one letter a site: 3: XM3_k stack, 4: XM4_k stack, B: XMB3 or XMB4 stack,
@@ -42,47 +46,12 @@ PAIR_TRACKS = {"tail": 1, "na": 4, "gn": 7}
 MIRROR_TRACKS = {"m7a": 1, "m8a": 1, "pa": 3, "pb": 3, "gp": 5}
 TAIL_TRACKS = {"tail": 1, "nb": 3, "gn": 4, "gp": 5}
 
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
-M1, VIA1, M2, VIA2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-NWELL, TGO = (31, 0), (44, 0)
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25)}
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bril_opamp_ccii")
-pcells = {}
+canvas = Canvas("bril_opamp_ccii")
+layout, top = canvas.layout, canvas.top
+layer, rect, square, label, place = canvas.layer, canvas.rect, canvas.square, canvas.label, canvas.place
 stack_numbers = itertools.count()
 buses = {}       # (net, y) -> x extent of the vias on that M2 track
 tap_lines = []   # (net, y, x) of tap rows, taken on Metal1 to the trunks
-
-
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def rect(spec, x0, y0, x1, y1):
-    top.shapes(layer(spec)).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(spec, x, y, size):
-    rect(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(spec, x, y, name):
-    top.shapes(layer(TEXT[spec])).insert(pya.DText(name, pya.DTrans(x, y)))
-
-
-def place(name, x, y, rotation=0, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", dict(params))
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(rotation, False, x, y)))
-    return pcells[key]
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 # ROUTING PRIMITIVES

@@ -116,7 +116,7 @@ The project needs the sign-off command `signoff` (installed on the machine, see 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; bril_filter, bril_cal and bril are the levels above the leaves; gen_rseg.py and gen_ccii_core.py write the two generated cells |
-| layout/ | the KLayout scripts that draw the leaves from the kit's PCells, one a cell (layout/NAME.py draws bril_NAME) |
+| layout/ | the KLayout scripts that draw the leaves from the kit's PCells, one a cell (layout/NAME.py draws bril_NAME), and canvas.py, their layer map and drawing helpers |
 | rtl/ | bril_ctrl.sv, the SAR controller with its clock gate |
 | model/ | bril_model.sv, the real-number model around bril_ctrl |
 | flow/ | the stock OpenROAD flow's configuration, constraints and script for bril_ctrl |
