@@ -292,3 +292,8 @@ The landed design was read again as at a design review, with a clean-clone CI ru
      - serious
      - A2 runs at 1.5 times its bias with 20 pF of compensation, and the X-pair reference is 1.34 times stronger, so I_X and A2's bandwidth both rise (design notes, Op-amp and CCII- loop). The datasheet states the bias range of 0.8 to 1.2 uA. At 0.8 uA and ff_hot the X excursion is 42.2 mV and the slope ratio 0.907.
      - trim, stability and step at 0.8 and 1.2 uA at every corner (`make bias-range`, doc/crossings.md, 2026-12-25)
+   * - S8
+     - The return time after en rises was stated without its condition: the trim bench holds en low 0.5 ms, and longer power-downs return later.
+     - minor
+     - Datasheet and README state the 0.5 ms.
+     - datasheet (Modes, electrical characteristics); README results

@@ -28,7 +28,7 @@ ROWS = (
     ("supply_current", "Supply current after calibration, at tt", "160 uA at most", 1, "uA", 1, "max"),
     ("powerup_current", "Largest 1 us mean of the vdd current, power-up to en's return", "0.5 mA at most", 1, "mA", 3, "max"),
     ("powerdown_current", "Supply current with en low", "1 uA at most", 1, "uA", 3, "max"),
-    ("powerdown_return", "Return of out within 10 mV after en rises", "8 ms at most", 1, "ms", 2, "max"),
+    ("powerdown_return", "Return of out within 10 mV after en rises, after 0.5 ms with en low", "8 ms at most", 1, "ms", 2, "max"),
     ("ccii_ix", "X pair quiescent current", "7.5 to 12.5 nA", 1, "nA", 2, None),
     ("ccii_ratio_n", "32:1 ratio, N path, at 100 nA", "31.68 to 32.32", 1, "", 2, None),
     ("ccii_ratio_p", "32:1 ratio, P path, at 100 nA", "31.68 to 32.32", 1, "", 2, None),

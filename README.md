@@ -62,7 +62,7 @@ The figures come from the CI run of 2026-12-25 on commit df0c23d (`.ci/run` on a
 | Largest 1 us mean of the vdd current, power-up to en's return (project's own) | at most 0.5 mA | 0.184 mA | 0.103 mA | 0.158 mA | 0.32 mA |
 | Supply current with en low (project's own) | at most 1 uA | 0.015 uA | 0.014 uA | 0.041 uA | 0.96 uA |
 | Code change through power-down (project's own) | 0 | 0 | 0 | 0 | |
-| Return of out within 10 mV after en rises (project's own) | at most 8 ms | 1.25 ms | 1.08 ms | 1.29 ms | 6.7 ms |
+| Return of out within 10 mV after en rises, after 0.5 ms with en low (project's own) | at most 8 ms | 1.25 ms | 1.08 ms | 1.29 ms | 6.7 ms |
 | Model cutoff against the transistors | at most 3% | 0.021% | 0.002% | 0.058% | 2.94% |
 | Model noise against .noise, 1 Hz to 10 kHz (project's own) | at most 10% | 2.3% | 2.3% | 2.3% | 7.7% |
 | Model step slope against the transistors (project's own) | at most 5% | 2.30% | 2.60% | 0.94% | 2.4% |

@@ -62,7 +62,7 @@ Figures of the CI run of 2026-12-25 on commit df0c23d (.ci/run on a clean clone)
 | Supply current after calibration, at tt | 160 uA at most | 68.0 | 68.0 | 68.0 | uA |
 | Largest 1 us mean of the vdd current, power-up to en's return | 0.5 mA at most | 0.103 | 0.184 | 0.184 | mA |
 | Supply current with en low | 1 uA at most | 0.014 | 0.015 | 0.041 | uA |
-| Return of out within 10 mV after en rises | 8 ms at most | 1.08 | 1.25 | 1.29 | ms |
+| Return of out within 10 mV after en rises, after 0.5 ms with en low | 8 ms at most | 1.08 | 1.25 | 1.29 | ms |
 | X pair quiescent current | 7.5 to 12.5 nA | 11.72 | 11.96 | 12.23 | nA |
 | 32:1 ratio, N path, at 100 nA | 31.68 to 32.32 | 31.92 | 31.99 | 32.02 |  |
 | 32:1 ratio, P path, at 100 nA | 31.68 to 32.32 | 31.97 | 31.99 | 32.00 |  |
@@ -101,7 +101,7 @@ The trace comes from the model bench's calibration transient of bril_cal with th
 | rst_n high, en high | 34-cycle settle, five bits of 9 cycles, done four cycles after the last decision |
 | en low | bias and vcm off, supply current 0.015 uA at tt and 0.041 uA at ff_hot (CI run of 2026-12-25 on commit df0c23d); code and done are kept and the clock gate closes |
 | en low during calibration | calibration stops on the third clock edge after en falls, where the comparator and divider turn off, and restarts from the settle when en returns. The last decision is dropped, and done stays low, unless en was still high on the next clock edge |
-| en returning after done | the code is held, and out returns within 10 mV of its level in 1.29 ms at most (CI run of 2026-12-25 on commit df0c23d) |
+| en returning after done | the code is held, and after 0.5 ms with en low out returns within 10 mV of its level in 1.29 ms at most (CI run of 2026-12-25 on commit df0c23d); a longer power-down takes longer |
 | after done | code held, clock gated, comparator, divider and replica off, C_r discharged |
 
 ## Noise
