@@ -86,7 +86,7 @@ Outside CI, three records were made (doc/crossings.md):
 
 `make records` ran the mismatch records on 2026-12-24, on the design of the specification's landing (doc/mismatch.md): the cutoff spans 99.2 to 102.5 Hz at ss_cold and 99.9 to 103.9 Hz at ff_hot over 20 samples, the noise at tt 8.31 to 8.72 uVrms over 10 samples, and THD at ss_cold -64.9 to -60.4 dB over 5 samples. It has not been run again since the review repairs.
 
-CI took 23 minutes on 8 cores, and its bench run times add up to 170 core-minutes (CI run of 2026-12-25 on commit c02e305, the design of df0c23d with documents changed). The run of df0c23d took 27 minutes and 194 core-minutes, so the same runs vary by about a tenth, and the budget of 200 core-minutes has little room left. The longest items are the 23 trim runs (62 to 69 core-minutes, up to 13 minutes a corner, because the corner transient goes on into the power-down), the stability, step and offset benches and the model bench with its planted fault. The three block configurations run one after another on one core beside the whole IP's on the other seven.
+CI took 23 minutes on 8 cores, and its bench run times add up to 170 core-minutes (CI run of 2026-12-25 on commit c02e305, the design of df0c23d with documents changed). The run of df0c23d took 27 minutes and 194 core-minutes, and the clean-clone run of b605c73 (the same design, documents changed) 27 minutes and 220.4 core-minutes, so the same runs vary by about a quarter and the budget of 200 core-minutes is missed; it stands in signoff/pending. The longest items are the 23 trim runs (62 to 69 core-minutes, up to 13 minutes a corner, because the corner transient goes on into the power-down), the stability, step and offset benches and the model bench with its planted fault. The three block configurations run one after another on one core beside the whole IP's on the other seven.
 
 Known limits: the corner spread of the mirror-pole shift is not narrowed. With 1.2 uA into ibias, I_X is about 14.6 nA and misses the 12.5 nA of the ccii_ix stretch row. With en low and the clock stopped before the controller parks, the comparator and divider stay on until the clock returns, so the datasheet asks for three clock cycles after en falls during calibration. The model's nonlinearity is static, so it reads about -80 dB THD where the transistors read -65 dB, and is no THD predictor (doc/design_notes.md, doc/model_records.md).
 
